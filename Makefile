@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/levcal4.toml
 BUILD := build
 
-.PHONY: setup rtl converter plots test check pending clean
+.PHONY: setup rtl converter plots test check pending convergence clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
@@ -36,6 +36,23 @@ check: test rtl
 
 pending:
 	@cat signoff/pending
+
+# Time-step convergence, outside CI: each latch-deciding deck again with a
+# finer step or tolerance on the same netlist, at the corners in CORNERS.
+# doc/convergence.md records the results against the sign-off settings.
+CORNERS ?= tt
+CONVERGENCE ?= resolve
+FINER_resolve := s/^tran 5p 16n$$/tran 2.5p 16n/
+
+build/convergence/%.sp: benches/%.sp Makefile
+	mkdir -p $(@D)
+	sed -e '$(FINER_$*)' $< > $@
+	@! cmp -s $< $@ || { echo "convergence: no step changed in $<" >&2; rm -f $@; exit 1; }
+
+convergence: $(CONVERGENCE:%=build/convergence/%.sp)
+	for bench in $(CONVERGENCE); do \
+		$(SIGNOFF) sim runs/convergence.toml $$bench --corner $(CORNERS) --out $(BUILD)/signoff/convergence.$$bench || exit 1; \
+	done
 
 clean:
 	rm -rf $(BUILD)
