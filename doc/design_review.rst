@@ -5,7 +5,9 @@ The plan was read against the specification before any circuit was drawn, by
 readings independent of the plan's writing. Each finding below is a failing
 case that was worked through by hand (one was simulated), with the fix that
 the design now carries and the test or run that covers it. Findings 11 to 15
-come from a second reading of the plan. A test marked *pending* is listed in
+come from a second reading of the plan. Findings 16 and 20 to 23 come from a
+reading of the first cut's netlists, waveforms and run times, with a few of
+its runs repeated at finer time steps. A test marked *pending* is listed in
 ``signoff/pending`` and does not run yet.
 
 .. list-table::
@@ -65,8 +67,8 @@ come from a second reading of the plan. A test marked *pending* is listed in
        ss_n40C_1v60, so a code hop of several LSB reads wrong at ss_cold.
      - blocking
      - Three flop ranks (THERM, NAND-NAND majority, Gray).
-     - Row ``converter_hops`` (``converter_hops``, hops 3 to 9, 9 to 2 and
-       pseudo-random levels checked code by code) at every corner. The
+     - Row ``converter_hops`` (hops 3 to 9, 9 to 2 and pseudo-random levels
+       checked code by code on the ``converter`` transient) at every corner. The
        encoder's static timing at ss_n40C_1v60 is *pending*.
    * - 7
      - The full calibration of 15 comparators is about 35 minutes of CPU a
@@ -138,3 +140,53 @@ come from a second reading of the plan. A test marked *pending* is listed in
      - A clocked transient at 500 MS/s with 2.5 mV input steps around each
        modelled transition, read from D, with its own CPU budget.
      - ``agreement`` at typical, *pending*.
+   * - 16
+     - The converter deck stepped about 85 ps across the latch clock edge
+       (``tran 100p``, default truncation-error tolerance), so a StrongARM
+       integrated and began to regenerate inside one step and decided wrongly
+       now and then. The tt ramp read 11 12 11 12 near comparator 12.
+     - blocking
+     - Every transient bench whose figure rests on a latch decision runs at
+       a time step shown to converge against a finer run on the same
+       netlist.
+     - Rows ``converter_monotonic_tt`` and ``converter_monotonic``, the
+       convergence runs in ``doc/convergence.md`` (``make convergence``),
+       and the rows of finding 21.
+   * - 20
+     - The first cut's CI run spent about 15,000 CPU-seconds, over the
+       12,600 s budget before the model, agreement, logic, flow, layout and
+       faults were added.
+     - major
+     - Code hops ride on the converter's transient, the input AC and trim
+       map run on their own blocks, and the converter deck uses KLU at a
+       converged tolerance.
+     - The README's CPU table from the CI run, and its sum.
+   * - 21
+     - No bench could fail a latch that remembers its last decision by a few
+       millivolts: the ramp moves 8 mV a sample and the calibrate bench runs
+       one comparator alone.
+     - major
+     - A short memory bench at converged steps, seen to fail at the first
+       cut's coarse step, and a check of every decision of comparators 1, 8
+       and 12 to 15 against the sign of their chain output on the
+       converter's ramp.
+     - Rows ``latch_memory`` (at most 0.625 mV, a quarter step) and
+       ``latch_decision_sign`` at every corner.
+   * - 22
+     - The calibrate bench gave its decks a plain ngspice init, which draws
+       other mismatch for the same seed than the sign-off set-up, so the
+       calibrated comparator was not the one that the other benches measure.
+     - major
+     - The bench runs under the sign-off set-up, with slow transient ramps
+       in place of DC sweeps.
+     - Row ``calibration`` at every corner.
+   * - 23
+     - The search keeps the last code whose vote is 1, so the residual lies
+       between one step below zero and zero. Nine samples of the first cut's
+       calibrate bench at tt, with seeds other than its own three, ended at
+       -2.69 to -0.10 mV, the worst at 0.98 steps.
+     - major
+     - One trim unit lowers the threshold by half a step while CAL is high,
+       so the search ends within half a step of zero either side.
+     - Row ``calibration`` at every corner, with each sample's residual in
+       the README.
