@@ -23,91 +23,17 @@ Xclock CLK CKL1 CKL2 CKL3 CKL4 CKL5 CKL6 CKL7 CKL8 CKL9 CKL10 CKL11 CKL12 CKL13 
 * two inverters give both polarities to the fifteen cal switches
 Xcalinv CAL VSS VSS VDD VDD CALB sky130_fd_sc_hd__inv_4
 Xcalbuf CALB VSS VSS VDD VDD CALI sky130_fd_sc_hd__inv_4
-Ccalwire CALI VSS 60f $ wire estimate, 750 um run
-Ccalbwire CALB VSS 60f $ wire estimate, 750 um run
 
-* input distribution
-* The input pair runs past the fifteen comparators on metal 3. Each 50 um
-* section is about 2.4 ohm and 10 fF, and the pins enter at comparator 8.
-RinP7 INP INP_7 2.4
-RinP6 INP_7 INP_6 2.4
-RinP5 INP_6 INP_5 2.4
-RinP4 INP_5 INP_4 2.4
-RinP3 INP_4 INP_3 2.4
-RinP2 INP_3 INP_2 2.4
-RinP1 INP_2 INP_1 2.4
-RinP9 INP INP_9 2.4
-RinP10 INP_9 INP_10 2.4
-RinP11 INP_10 INP_11 2.4
-RinP12 INP_11 INP_12 2.4
-RinP13 INP_12 INP_13 2.4
-RinP14 INP_13 INP_14 2.4
-RinP15 INP_14 INP_15 2.4
-CinP1 INP_1 VSS 10f
-CinP2 INP_2 VSS 10f
-CinP3 INP_3 VSS 10f
-CinP4 INP_4 VSS 10f
-CinP5 INP_5 VSS 10f
-CinP6 INP_6 VSS 10f
-CinP7 INP_7 VSS 10f
-CinP8 INP VSS 10f
-CinP9 INP_9 VSS 10f
-CinP10 INP_10 VSS 10f
-CinP11 INP_11 VSS 10f
-CinP12 INP_12 VSS 10f
-CinP13 INP_13 VSS 10f
-CinP14 INP_14 VSS 10f
-CinP15 INP_15 VSS 10f
-RinN7 INN INN_7 2.4
-RinN6 INN_7 INN_6 2.4
-RinN5 INN_6 INN_5 2.4
-RinN4 INN_5 INN_4 2.4
-RinN3 INN_4 INN_3 2.4
-RinN2 INN_3 INN_2 2.4
-RinN1 INN_2 INN_1 2.4
-RinN9 INN INN_9 2.4
-RinN10 INN_9 INN_10 2.4
-RinN11 INN_10 INN_11 2.4
-RinN12 INN_11 INN_12 2.4
-RinN13 INN_12 INN_13 2.4
-RinN14 INN_13 INN_14 2.4
-RinN15 INN_14 INN_15 2.4
-CinN1 INN_1 VSS 10f
-CinN2 INN_2 VSS 10f
-CinN3 INN_3 VSS 10f
-CinN4 INN_4 VSS 10f
-CinN5 INN_5 VSS 10f
-CinN6 INN_6 VSS 10f
-CinN7 INN_7 VSS 10f
-CinN8 INN VSS 10f
-CinN9 INN_9 VSS 10f
-CinN10 INN_10 VSS 10f
-CinN11 INN_11 VSS 10f
-CinN12 INN_12 VSS 10f
-CinN13 INN_13 VSS 10f
-CinN14 INN_14 VSS 10f
-CinN15 INN_15 VSS 10f
-
-* bias lines
-Cnbias NBIAS VSS 150f $ wire estimate, 750 um run
-Cnref NREF VSS 150f $ wire estimate, 750 um run
-
-* comparators, refp = tap k, refn = tap 16-k, TRIM[5k-1:5k-5]
-Xcmp1 INP_1 INN_1 T1 T15 CALI CALB CKL1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 NREF NBIAS Q1 VDD VSS comparator
-Xcmp2 INP_2 INN_2 T2 T14 CALI CALB CKL2 TRIM5 TRIM6 TRIM7 TRIM8 TRIM9 NREF NBIAS Q2 VDD VSS comparator
-Xcmp3 INP_3 INN_3 T3 T13 CALI CALB CKL3 TRIM10 TRIM11 TRIM12 TRIM13 TRIM14 NREF NBIAS Q3 VDD VSS comparator
-Xcmp4 INP_4 INN_4 T4 T12 CALI CALB CKL4 TRIM15 TRIM16 TRIM17 TRIM18 TRIM19 NREF NBIAS Q4 VDD VSS comparator
-Xcmp5 INP_5 INN_5 T5 T11 CALI CALB CKL5 TRIM20 TRIM21 TRIM22 TRIM23 TRIM24 NREF NBIAS Q5 VDD VSS comparator
-Xcmp6 INP_6 INN_6 T6 T10 CALI CALB CKL6 TRIM25 TRIM26 TRIM27 TRIM28 TRIM29 NREF NBIAS Q6 VDD VSS comparator
-Xcmp7 INP_7 INN_7 T7 T9 CALI CALB CKL7 TRIM30 TRIM31 TRIM32 TRIM33 TRIM34 NREF NBIAS Q7 VDD VSS comparator
-Xcmp8 INP INN T8 T8 CALI CALB CKL8 TRIM35 TRIM36 TRIM37 TRIM38 TRIM39 NREF NBIAS Q8 VDD VSS comparator
-Xcmp9 INP_9 INN_9 T9 T7 CALI CALB CKL9 TRIM40 TRIM41 TRIM42 TRIM43 TRIM44 NREF NBIAS Q9 VDD VSS comparator
-Xcmp10 INP_10 INN_10 T10 T6 CALI CALB CKL10 TRIM45 TRIM46 TRIM47 TRIM48 TRIM49 NREF NBIAS Q10 VDD VSS comparator
-Xcmp11 INP_11 INN_11 T11 T5 CALI CALB CKL11 TRIM50 TRIM51 TRIM52 TRIM53 TRIM54 NREF NBIAS Q11 VDD VSS comparator
-Xcmp12 INP_12 INN_12 T12 T4 CALI CALB CKL12 TRIM55 TRIM56 TRIM57 TRIM58 TRIM59 NREF NBIAS Q12 VDD VSS comparator
-Xcmp13 INP_13 INN_13 T13 T3 CALI CALB CKL13 TRIM60 TRIM61 TRIM62 TRIM63 TRIM64 NREF NBIAS Q13 VDD VSS comparator
-Xcmp14 INP_14 INN_14 T14 T2 CALI CALB CKL14 TRIM65 TRIM66 TRIM67 TRIM68 TRIM69 NREF NBIAS Q14 VDD VSS comparator
-Xcmp15 INP_15 INN_15 T15 T1 CALI CALB CKL15 TRIM70 TRIM71 TRIM72 TRIM73 TRIM74 NREF NBIAS Q15 VDD VSS comparator
+* comparators
+Xarray INP INN CALI CALB NREF NBIAS VDD VSS
++ T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
++ CKL1 CKL2 CKL3 CKL4 CKL5 CKL6 CKL7 CKL8 CKL9 CKL10 CKL11 CKL12 CKL13 CKL14 CKL15
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 TRIM9 TRIM10 TRIM11 TRIM12 TRIM13 TRIM14
++ TRIM15 TRIM16 TRIM17 TRIM18 TRIM19 TRIM20 TRIM21 TRIM22 TRIM23 TRIM24 TRIM25 TRIM26 TRIM27 TRIM28 TRIM29
++ TRIM30 TRIM31 TRIM32 TRIM33 TRIM34 TRIM35 TRIM36 TRIM37 TRIM38 TRIM39 TRIM40 TRIM41 TRIM42 TRIM43 TRIM44
++ TRIM45 TRIM46 TRIM47 TRIM48 TRIM49 TRIM50 TRIM51 TRIM52 TRIM53 TRIM54 TRIM55 TRIM56 TRIM57 TRIM58 TRIM59
++ TRIM60 TRIM61 TRIM62 TRIM63 TRIM64 TRIM65 TRIM66 TRIM67 TRIM68 TRIM69 TRIM70 TRIM71 TRIM72 TRIM73 TRIM74
++ Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 comparator_array
 
 * encoder
 Xenc CKE Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
