@@ -18,7 +18,7 @@ XLOOP VDD 0 VRT VRB NBIAS OUT NREF trim_ref_loop
 VINJ NREF OUT DC 0 AC 0
 IINJ 0 OUT DC 0 AC 0
 
-* real gate load: the DDA and trim DAC of all 15 comparators, inputs idle, code 16
+* real gate load: the DDA and trim DAC of all 15 comparators, inputs idle, code 16, CAL low
 VCM CM 0 1.25
 VPRELOAD PRELOAD 0 {vdd-0.3}
 VHI HI 0 {vdd}
@@ -37,21 +37,21 @@ XDDA12 CM CM CM CM DDAP12 DDAN12 NREF VDD 0 dda
 XDDA13 CM CM CM CM DDAP13 DDAN13 NREF VDD 0 dda
 XDDA14 CM CM CM CM DDAP14 DDAN14 NREF VDD 0 dda
 XDDA15 CM CM CM CM DDAP15 DDAN15 NREF VDD 0 dda
-XDAC1 0 0 0 0 HI PRELOAD PRELOAD NREF VDD 0 trim_dac
-XDAC2 0 0 0 0 HI PRELOAD PRELOAD NREF VDD 0 trim_dac
-XDAC3 0 0 0 0 HI PRELOAD PRELOAD NREF VDD 0 trim_dac
-XDAC4 0 0 0 0 HI PRELOAD PRELOAD NREF VDD 0 trim_dac
-XDAC5 0 0 0 0 HI PRELOAD PRELOAD NREF VDD 0 trim_dac
-XDAC6 0 0 0 0 HI PRELOAD PRELOAD NREF VDD 0 trim_dac
-XDAC7 0 0 0 0 HI PRELOAD PRELOAD NREF VDD 0 trim_dac
-XDAC8 0 0 0 0 HI PRELOAD PRELOAD NREF VDD 0 trim_dac
-XDAC9 0 0 0 0 HI PRELOAD PRELOAD NREF VDD 0 trim_dac
-XDAC10 0 0 0 0 HI PRELOAD PRELOAD NREF VDD 0 trim_dac
-XDAC11 0 0 0 0 HI PRELOAD PRELOAD NREF VDD 0 trim_dac
-XDAC12 0 0 0 0 HI PRELOAD PRELOAD NREF VDD 0 trim_dac
-XDAC13 0 0 0 0 HI PRELOAD PRELOAD NREF VDD 0 trim_dac
-XDAC14 0 0 0 0 HI PRELOAD PRELOAD NREF VDD 0 trim_dac
-XDAC15 0 0 0 0 HI PRELOAD PRELOAD NREF VDD 0 trim_dac
+XDAC1 0 0 0 0 HI 0 HI PRELOAD PRELOAD NREF VDD 0 trim_dac
+XDAC2 0 0 0 0 HI 0 HI PRELOAD PRELOAD NREF VDD 0 trim_dac
+XDAC3 0 0 0 0 HI 0 HI PRELOAD PRELOAD NREF VDD 0 trim_dac
+XDAC4 0 0 0 0 HI 0 HI PRELOAD PRELOAD NREF VDD 0 trim_dac
+XDAC5 0 0 0 0 HI 0 HI PRELOAD PRELOAD NREF VDD 0 trim_dac
+XDAC6 0 0 0 0 HI 0 HI PRELOAD PRELOAD NREF VDD 0 trim_dac
+XDAC7 0 0 0 0 HI 0 HI PRELOAD PRELOAD NREF VDD 0 trim_dac
+XDAC8 0 0 0 0 HI 0 HI PRELOAD PRELOAD NREF VDD 0 trim_dac
+XDAC9 0 0 0 0 HI 0 HI PRELOAD PRELOAD NREF VDD 0 trim_dac
+XDAC10 0 0 0 0 HI 0 HI PRELOAD PRELOAD NREF VDD 0 trim_dac
+XDAC11 0 0 0 0 HI 0 HI PRELOAD PRELOAD NREF VDD 0 trim_dac
+XDAC12 0 0 0 0 HI 0 HI PRELOAD PRELOAD NREF VDD 0 trim_dac
+XDAC13 0 0 0 0 HI 0 HI PRELOAD PRELOAD NREF VDD 0 trim_dac
+XDAC14 0 0 0 0 HI 0 HI PRELOAD PRELOAD NREF VDD 0 trim_dac
+XDAC15 0 0 0 0 HI 0 HI PRELOAD PRELOAD NREF VDD 0 trim_dac
 CNREF NREF 0 300f $ wire estimate, NREF routed past 15 comparators
 
 * closed-loop copy for comparison with the probed instance

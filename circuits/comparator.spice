@@ -11,7 +11,7 @@ Xdda INP INN REFP REFN D1P D1N NREF VDD VSS dda
 Cd1p D1P VSS 3f $ wire estimate
 Cd1n D1N VSS 3f $ wire estimate
 Xpre1 D1P D1N P1P P1N NBIAS VDD VSS preamp
-Xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 P1P P1N NREF VDD VSS trim_dac
+Xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CAL CALB P1P P1N NREF VDD VSS trim_dac
 Cp1p P1P VSS 4f $ wire estimate, DAC included
 Cp1n P1N VSS 4f $ wire estimate, DAC included
 Xpre2 P1P P1N P2P P2N NBIAS VDD VSS preamp

@@ -1,5 +1,5 @@
 * five-bit current-steering offset trim
-.subckt trim_dac B0 B1 B2 B3 B4 OUTP OUTN NREF VDD VSS
+.subckt trim_dac B0 B1 B2 B3 B4 CAL CALB OUTP OUTN NREF VDD VSS
 
 * bit inverters
 XIP0 BB0 B0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives two small switch gates
@@ -34,5 +34,13 @@ XU1 D1 NREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=5.4 ad=0.44 as=0.44 pd=3.58 
 XU2 D2 NREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=5.4 ad=0.44 as=0.44 pd=3.58 ps=3.58 m=4 mult=4 $ four units
 XU3 D3 NREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=5.4 ad=0.44 as=0.44 pd=3.58 ps=3.58 m=8 mult=8 $ eight units
 XU4 D4 NREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=5.4 ad=0.44 as=0.44 pd=3.58 ps=3.58 m=16 mult=16 $ sixteen units
+
+* centring unit
+* With CAL high one unit is pulled from OUTN, which lowers the threshold by half
+* a step, so the search ends within half a step of zero in normal operation.
+* With CAL low the unit runs into VDD to keep NREF's load and its drain steady.
+XSC OUTN CAL DCENTRE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched to the bit switches
+XSV VDD CALB DCENTRE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, leaves the unit in saturation
+XUC DCENTRE NREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=5.4 ad=0.44 as=0.44 pd=3.58 ps=3.58 m=1 mult=1 $ one unit, half a step
 
 .ends trim_dac
