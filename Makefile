@@ -44,14 +44,19 @@ CORNERS ?= tt
 CONVERGENCE ?= resolve
 FINER_resolve := s/^tran 5p 16n$$/tran 2.5p 16n/
 
+# Command benches take their finer settings from their entry in
+# runs/convergence.toml, so they have no deck to make.
+COMMAND_CONVERGENCE := calibrate
+JOBS ?= 1
+
 build/convergence/%.sp: benches/%.sp Makefile
 	mkdir -p $(@D)
 	sed -e '$(FINER_$*)' $< > $@
 	@! cmp -s $< $@ || { echo "convergence: no step changed in $<" >&2; rm -f $@; exit 1; }
 
-convergence: $(CONVERGENCE:%=build/convergence/%.sp)
+convergence: $(patsubst %,build/convergence/%.sp,$(filter-out $(COMMAND_CONVERGENCE),$(CONVERGENCE)))
 	for bench in $(CONVERGENCE); do \
-		$(SIGNOFF) sim runs/convergence.toml $$bench --corner $(CORNERS) --out $(BUILD)/signoff/convergence.$$bench || exit 1; \
+		$(SIGNOFF) sim -j $(JOBS) runs/convergence.toml $$bench --corner $(CORNERS) --out $(BUILD)/signoff/convergence.$$bench || exit 1; \
 	done
 
 clean:

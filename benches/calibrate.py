@@ -1,5 +1,6 @@
 """Calibration of comparator 1 by levcal4_cal through d_cosim, then its residual offset in normal operation."""
 
+import argparse
 import os
 import re
 import resource
@@ -15,20 +16,31 @@ LOGIC_PERIOD_NS = 10.0
 RESET_RELEASE_NS = 17.0
 BIAS_WAIT_CYCLES = 4
 CLOCK_CHECK_CYCLES = 8
-SPICE_TIMEOUT_S = 1200
-
-# The sweeps span the threshold of comparator 1 (taps 1 and 15) by this much
-# at the pins, which covers codes c-1 to c+1 with room to spare.
-SWEEP_WINDOW_V = 25e-3
-SWEEP_STEP_V = 0.1e-3
-
-# The latch threshold comes from a clocked ramp up and back down across the
-# chain's zero crossing, 0.2 mV of input a sample.
-RAMP_SPAN_V = 12e-3
-RAMP_CYCLES = 60
-RAMP_START_NS = 20.0
 CLOCK_PERIOD_NS = 2.0
+CLOCK_EDGE_NS = 0.975
+
+# The sample clock starts about 30 cycles before CAL rises, because nothing
+# reads the comparator before then and every clocked ns costs CPU.
+CLOCK_START_NS = 100.0
 COMMON_MODE_V = 1.25
+SPICE_TIMEOUT_S = 3600
+
+# The latch threshold comes from a clocked ramp up and back down around the
+# tap threshold, 0.2 mV of input a sample.
+RAMP_SPAN_V = 10e-3
+RAMP_CYCLES = 50
+RAMP_SETTLE_NS = 20.0
+
+# The trim step comes from the chain's zero crossing at codes c-1 and c+1, on
+# slow ramps with the sample clock stopped, as in the trim bench.
+STEP_SPAN_V = 16e-3
+STEP_RAMP_NS = 80.0
+STEP_SETTLE_NS = 20.0
+
+# Largest time step of the run, and the finer one that doc/convergence.md
+# compares it with. The XSPICE bridges leave ngspice's step to breakpoints and
+# this limit, so trtol changes nothing here.
+TIME_STEPS = {"signoff": 200e-12, "finer": 20e-12}
 
 
 def parse_figures(text):
@@ -78,17 +90,6 @@ def latch_threshold(rising, falling, span):
     return (rising + falling) / 2
 
 
-def ramp(center, ratio):
-    """PWL points of the two input sources for a ramp of the pin difference up and back down."""
-    low, high = (center - RAMP_SPAN_V / 2) / ratio, (center + RAMP_SPAN_V / 2) / ratio
-    length = RAMP_CYCLES * CLOCK_PERIOD_NS
-    corners = [(0.0, low), (RAMP_START_NS, low), (RAMP_START_NS + length, high),
-               (RAMP_START_NS + 2 * length, low)]
-    positive = " ".join(f"{time}n {COMMON_MODE_V + value / 2:.6f}" for time, value in corners)
-    negative = " ".join(f"{time}n {COMMON_MODE_V - value / 2:.6f}" for time, value in corners)
-    return positive, negative, RAMP_START_NS + length, RAMP_START_NS + 2 * length
-
-
 def sequence_cycles(rtl_text):
     """Logic cycles from reset release to done, with one comparator and the product's settle waits."""
     defaults = {name: int(value) for name, value in PARAMETER.findall(rtl_text)}
@@ -99,43 +100,114 @@ def sequence_cycles(rtl_text):
     return 2 + 1 + CLOCK_CHECK_CYCLES + BIAS_WAIT_CYCLES + cal_settle + search + 1 + done_settle + 1
 
 
+class Timeline:
+    """Input, clock and trim-offset waveforms of the one transient, in ns and pin volts."""
+
+    def __init__(self, calibrated, center):
+        self.calibrated = calibrated
+        self.center = center
+        self.ramp_start = calibrated + 1 + RAMP_SETTLE_NS
+        self.ramp_top = self.ramp_start + RAMP_CYCLES * CLOCK_PERIOD_NS
+        self.ramp_end = self.ramp_top + RAMP_CYCLES * CLOCK_PERIOD_NS
+        self.below_start = self.ramp_end + 1 + STEP_SETTLE_NS
+        self.below_end = self.below_start + STEP_RAMP_NS
+        self.above_start = self.below_end + 1 + STEP_SETTLE_NS
+        self.above_end = self.above_start + STEP_RAMP_NS
+        self.stop = self.above_end
+
+    def clock_cycles(self):
+        """Sample clock pulses from its start to the end of the latch ramp."""
+        return int((self.ramp_end - CLOCK_START_NS) // CLOCK_PERIOD_NS)
+
+    def pins(self):
+        """Corner points of the differential input at the pins."""
+        low, high = self.center - RAMP_SPAN_V / 2, self.center + RAMP_SPAN_V / 2
+        step_low, step_high = self.center - STEP_SPAN_V / 2, self.center + STEP_SPAN_V / 2
+        return [
+            (0.0, 0.0), (self.calibrated, 0.0),
+            (self.calibrated + 1, low), (self.ramp_start, low), (self.ramp_top, high), (self.ramp_end, low),
+            (self.ramp_end + 1, step_low), (self.below_start, step_low), (self.below_end, step_high),
+            (self.below_end + 1, step_low), (self.above_start, step_low), (self.above_end, step_high),
+        ]
+
+    def sources(self, ratio):
+        """PWL text of the two input sources, which reach the pins through the ratio of the source and termination."""
+        points = self.pins()
+        positive = " ".join(f"{time:g}n {COMMON_MODE_V + value / ratio / 2:.6f}" for time, value in points)
+        negative = " ".join(f"{time:g}n {COMMON_MODE_V - value / ratio / 2:.6f}" for time, value in points)
+        return positive, negative
+
+    def trim_moves(self, vdd):
+        """PWL text of the bench's requests for code c-1 and then c+1."""
+        down = [(0, 0), (self.ramp_end, 0), (self.ramp_end + 0.1, vdd), (self.below_end, vdd),
+                (self.below_end + 0.1, 0)]
+        up = [(0, 0), (self.below_end, 0), (self.below_end + 0.1, vdd)]
+        return (" ".join(f"{time:g}n {level}" for time, level in down),
+                " ".join(f"{time:g}n {level}" for time, level in up))
+
+
 def run_spice(deck, folder):
-    # The inherited init selects HSPICE compatibility, under which every point of
-    # the threshold sweep needs gmin stepping, so every deck gets a plain init.
-    init = folder / "spiceinit"
-    init.mkdir(exist_ok=True)
-    (init / ".spiceinit").write_text("set num_threads=1\n")
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(init))
     log = folder / (deck.stem + ".log")
     with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output, env=environment,
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output,
                                 stderr=subprocess.STDOUT, timeout=SPICE_TIMEOUT_S)
-    text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise RuntimeError(f"ngspice exited with {result.returncode}, see {log}")
-    if re.search(r"^\s*(Error|doAnalyses|simulation\(s\) aborted)|Unable to open|mismatched XSPICE", text, re.M):
+    return read_log(log.read_text(errors="replace"), log)
+
+
+def read_log(text, log):
+    """Figures of a simulator log that reports no error other than a failed measure."""
+    # A measure that fails leaves its figure out, which require() reports.
+    if re.search(r"^\s*(Error(?!: measure)|doAnalyses|simulation\(s\) aborted)|Unable to open|mismatched XSPICE",
+                 text, re.M):
         raise RuntimeError(f"ngspice reported an error, see {log}")
     return parse_figures(text)
 
 
 COSIM_TOP = """`timescale 1ns / 1ps
 module calibrate_top (
-    input  logic clk, rst_n, therm0, clkdiv,
+    input  logic clk, rst_n, therm0, clkdiv, trim_down, trim_up,
     output logic cal, trim0, trim1, trim2, trim3, trim4, done, cal_error
 );
   logic [74:0] trim;
+  logic [4:0] applied;
   levcal4_cal #(.NUM_COMPARATORS(1), .BIAS_WAIT_CYCLES({bias_wait})) logic_under_test (
       .clk(clk), .rst_n(rst_n), .therm({{14'b0, therm0}}), .clkdiv(clkdiv),
       .cal(cal), .trim(trim), .done(done), .cal_error(cal_error));
-  assign {{trim4, trim3, trim2, trim1, trim0}} = trim[4:0];
+  assign applied = trim[4:0] + {{4'b0, trim_up}} - {{4'b0, trim_down}};
+  assign {{trim4, trim3, trim2, trim1, trim0}} = applied;
 endmodule
 """
 
-# The device lines come first and in the same order in both decks, so that the
-# two runs draw the same mismatch from the sample's seed.
-ANALOG = """.include {header}
+CENTER_DECK = """levcal4 calibrate, tap threshold and input divider
+.include {header}
+.include {netlist}
+Xterm inp inn vrt vrb 0 termination
+Xladder vrt vrb t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 0 ladder
+Vvrt vrt_src 0 1.45
+Rvrt vrt_src vrt 2
+Vvrb vrb_src 0 1.05
+Rvrb vrb_src vrb 2
+Vinp inp_src 0 {positive}
+Rinp inp_src inp 50
+Vinn inn_src 0 {negative}
+Rinn inn_src inn 50
+.control
+op
+let threshold = v(t1) - v(t15)
+let ratio = (v(inp) - v(inn)) / {source}
+echo "threshold_v = $&threshold"
+echo "source_ratio = $&ratio"
+.endc
+.end
+"""
+
+DECK = """levcal4 calibration of comparator 1 through d_cosim, then its threshold in normal operation
+.include {header}
 .include {netlist}
 .include {root}/circuits/comparator.spice
+.options klu
 
 Xcmp inp inn t1 t15 cali calb clk trim0 trim1 trim2 trim3 trim4 nref nbias out vdd 0 comparator
 Xterm inp inn vrt vrb 0 termination
@@ -155,18 +227,15 @@ Vvrt vrt_src 0 1.45
 Rvrt vrt_src vrt 2
 Vvrb vrb_src 0 1.05
 Rvrb vrb_src vrb 2
-"""
 
-COSIM_DECK = """levcal4 calibration of comparator 1 through d_cosim
-{analog}
-* idle input at the common mode
-Vinp inp_src 0 1.25
+* input idle at the common mode until done, then the ramps
+Vinp inp_src 0 PWL({positive})
 Rinp inp_src inp 50
-Vinn inn_src 0 1.25
+Vinn inn_src 0 PWL({negative})
 Rinn inn_src inn 50
 
-* 500 MHz sample clock and a CLKDIV at a sixteenth of it
-Vclk clk_src 0 PULSE(0 {{vdd}} 0.975n 50p 50p 0.95n 2n)
+* 500 MHz sample clock until the end of the latch ramp, CLKDIV at a sixteenth of it
+Vclk clk_src 0 PULSE(0 {{vdd}} {clock_delay}n 50p 50p 0.95n 2n {pulses})
 Rclk clk_src clk 25
 Vclkdiv clkdiv 0 PULSE(0 {{vdd}} 1.2n 50p 50p 15.95n 32n)
 
@@ -174,10 +243,14 @@ Vclkdiv clkdiv 0 PULSE(0 {{vdd}} 1.2n 50p 50p 15.95n 32n)
 Vlogic logic_clk 0 PULSE(0 {{vdd}} 5n 100p 100p 4.9n 10n)
 Vreset reset_n 0 PWL(0 0 {reset}n 0 {reset_edge}n {{vdd}})
 
+* codes c-1 and c+1 for the step
+Vdown trim_down 0 PWL({down})
+Vup trim_up 0 PWL({up})
+
 * The bridges default to 1 ns of delay, so they are set here.
-Ato [logic_clk reset_n therm clkdiv] [logic_clk_d reset_n_d therm_d clkdiv_d] to_logic
+Ato [logic_clk reset_n therm clkdiv trim_down trim_up] [logic_clk_d reset_n_d therm_d clkdiv_d down_d up_d] to_logic
 .model to_logic adc_bridge in_low={half} in_high={half} rise_delay=1p fall_delay=1p
-Alogic [logic_clk_d reset_n_d therm_d clkdiv_d] [cal_d trim0_d trim1_d trim2_d trim3_d trim4_d done_d error_d] levcal4_cal
+Alogic [logic_clk_d reset_n_d therm_d clkdiv_d down_d up_d] [cal_d trim0_d trim1_d trim2_d trim3_d trim4_d done_d error_d] levcal4_cal
 .model levcal4_cal d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10p
 Afrom [cal_d trim0_d trim1_d trim2_d trim3_d trim4_d done_d error_d] [cal_l trim0_l trim1_l trim2_l trim3_l trim4_l done cal_error] from_logic
 .model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={half} t_rise=100p t_fall=100p
@@ -190,97 +263,34 @@ Rtrim4 trim4_l trim4 100
 
 .control
 set num_threads=1
-save v(done) v(cal_error) v(cal) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(nbias) v(nref)
-tran 100p {stop}n
-meas tran done_level find v(done) at={stop}n
+save v(done) v(cal_error) v(cal) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(inp) v(inn) v(out) v(t1) v(t15) v(xcmp.p3p) v(xcmp.p3n)
+tran {step:g} {stop}n
+rusage all
+meas tran done_level find v(done) at={calibrated}n
 meas tran error_level max v(cal_error) from={settled}n to={stop}n
-meas tran cal_level find v(cal) at={stop}n
-meas tran trim0_level find v(trim0) at={stop}n
-meas tran trim1_level find v(trim1) at={stop}n
-meas tran trim2_level find v(trim2) at={stop}n
-meas tran trim3_level find v(trim3) at={stop}n
-meas tran trim4_level find v(trim4) at={stop}n
-meas tran nbias_tran avg v(nbias) from={quiet}n to={stop}n
-meas tran nref_tran avg v(nref) from={quiet}n to={stop}n
-.endc
-.end
-"""
-
-SWEEP_DECK = """levcal4 comparator 1 threshold in normal operation at the calibrated code
-{analog}
-* differential input, the termination holds the common mode
-Vdiff inp_src inn_src 0
-Rinp inp_src inp 50
-Rinn inn_src inn 50
-
-Vclk clk 0 0
-Vcal cal 0 0
-Vtrim0 trim0 0 0
-Vtrim1 trim1 0 0
-Vtrim2 trim2 0 0
-Vtrim3 trim3 0 0
-Vtrim4 trim4 0 0
-
-.control
-set num_threads=1
-alter Vdiff dc = -0.7
-op
-let threshold = v(t1) - v(t15)
-let ratio = (v(inp) - v(inn)) / -0.7
-let start = (threshold - {window}) / ratio
-let stop = (threshold + {window}) / ratio
-let resolution = {step} / ratio
-set sweep_start = "$&start"
-set sweep_stop = "$&stop"
-set sweep_step = "$&resolution"
-echo "threshold_v = $&threshold"
-echo "source_ratio = $&ratio"
-echo "nbias_dc = $&v(nbias)"
-echo "nref_dc = $&v(nref)"
-{sweeps}
-.endc
-.end
-"""
-
-RAMP_DECK = """levcal4 comparator 1 latch threshold in normal operation at the calibrated code
-{analog}
-Vinp inp_src 0 PWL({positive})
-Rinp inp_src inp 50
-Vinn inn_src 0 PWL({negative})
-Rinn inn_src inn 50
-
-Vclk clk_src 0 PULSE(0 {{vdd}} 0.975n 50p 50p 0.95n 2n)
-Rclk clk_src clk 25
-Vcal cal 0 0
-{trims}
-
-.control
-set num_threads=1
-save v(inp) v(inn) v(out) v(nbias) v(nref)
-tran 100p {stop}n
-meas tran nbias_ramp avg v(nbias) from={start}n to={stop}n
-meas tran nref_ramp avg v(nref) from={start}n to={stop}n
+meas tran cal_level max v(cal) from={calibrated}n to={stop}n
+{trim_levels}
 let pins = v(inp) - v(inn)
-meas tran rising find pins when v(out)={half} rise=1 from={start}n to={top}n
-meas tran falling find pins when v(out)={half} fall=1 from={top}n to={stop}n
-.endc
-.end
-"""
-
-SWEEP = """{alters}
-dc Vdiff $sweep_start $sweep_stop $sweep_step
+let taps = v(t1) - v(t15)
 let chain = v(xcmp.p3p) - v(xcmp.p3n)
-let pins = v(inp) - v(inn)
-meas dc crossing_{name} find pins when chain=0 cross=1
+meas tran threshold avg taps from={ramp_start}n to={ramp_end}n
+meas tran rising find pins when v(out)={half} rise=1 from={ramp_start}n to={ramp_top}n
+meas tran falling find pins when v(out)={half} fall=1 from={ramp_top}n to={ramp_end}n
+meas tran crossing_below find pins when chain=0 cross=1 from={below_start}n to={below_end}n
+meas tran crossing_above find pins when chain=0 cross=1 from={above_start}n to={above_end}n
+.endc
+.end
 """
 
-
-def sweep(name, code, vdd):
-    alters = "\n".join(f"alter Vtrim{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(5))
-    return SWEEP.format(alters=alters, name=name)
+TRIM_LEVEL = "meas tran trim{bit}_{name} find v(trim{bit}) at={time}n"
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--finer", action="store_true", help="finer solver settings for the convergence check")
+    arguments = parser.parse_args()
+    time_step = TIME_STEPS["finer" if arguments.finer else "signoff"]
+
     root = Path.cwd()
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
@@ -297,56 +307,58 @@ def main():
     subprocess.run(["iverilog", "-g2012", "-s", "calibrate_top", "-o", str(vvp), str(rtl), str(top)],
                    check=True, timeout=SPICE_TIMEOUT_S)
 
-    # calibration
-    analog = ANALOG.format(header=header, netlist=netlist, root=root)
-    stop = RESET_RELEASE_NS + LOGIC_PERIOD_NS * (sequence_cycles(rtl.read_text()) + 3)
+    # ramp centre
+    source = -0.7
+    deck = folder / "calibrate_center.sp"
+    deck.write_text(CENTER_DECK.format(header=header, netlist=netlist, source=source,
+                                       positive=COMMON_MODE_V + source / 2, negative=COMMON_MODE_V - source / 2))
+    center, ratio = require(run_spice(deck, folder), ["threshold_v", "source_ratio"])
+
+    # calibration, then the latch ramp and the step ramps in the same transient
+    calibrated = RESET_RELEASE_NS + LOGIC_PERIOD_NS * (sequence_cycles(rtl.read_text()) + 3)
+    timeline = Timeline(calibrated, center)
+    positive, negative = timeline.sources(ratio)
+    down, up = timeline.trim_moves(vdd)
+    checkpoints = (("held", calibrated), ("below", timeline.below_start), ("above", timeline.above_start))
+    trim_levels = "\n".join(TRIM_LEVEL.format(bit=bit, name=name, time=time)
+                            for name, time in checkpoints for bit in range(5))
+    deck = folder / "calibrate.sp"
     # ngspice lowercases the model line, so the logic is named relative to the run folder.
-    deck = folder / "calibrate_cosim.sp"
-    deck.write_text(COSIM_DECK.format(
-        analog=analog, vdd=vdd, half=vdd / 2, vvp=vvp.relative_to(folder), reset=RESET_RELEASE_NS,
-        reset_edge=RESET_RELEASE_NS + 0.1, stop=stop, quiet=stop - 20,
-        settled=RESET_RELEASE_NS + 3 * LOGIC_PERIOD_NS))
+    deck.write_text(DECK.format(
+        header=header, netlist=netlist, root=root, step=time_step,
+        positive=positive, negative=negative, clock_delay=CLOCK_START_NS + CLOCK_EDGE_NS,
+        pulses=timeline.clock_cycles(), down=down, up=up,
+        vdd=vdd, half=vdd / 2, vvp=vvp.relative_to(folder), reset=RESET_RELEASE_NS,
+        reset_edge=RESET_RELEASE_NS + 0.1, stop=timeline.stop, calibrated=calibrated,
+        settled=RESET_RELEASE_NS + 3 * LOGIC_PERIOD_NS, trim_levels=trim_levels,
+        ramp_start=timeline.ramp_start, ramp_top=timeline.ramp_top, ramp_end=timeline.ramp_end,
+        below_start=timeline.below_start, below_end=timeline.below_end,
+        above_start=timeline.above_start, above_end=timeline.above_end))
     figures = run_spice(deck, folder)
-    done, error = require(figures, ["done_level", "error_level"])
+
+    done, error, cal = require(figures, ["done_level", "error_level", "cal_level"])
     if done < 0.8 * vdd:
-        raise RuntimeError(f"done never rose within {stop:.0f} ns")
+        raise RuntimeError(f"done had not risen at {calibrated:.0f} ns")
     if error > 0.2 * vdd:
         raise RuntimeError("cal_error rose")
-    if require(figures, ["cal_level"])[0] > 0.2 * vdd:
-        raise RuntimeError("cal is still high after done")
-    code = trim_code(require(figures, [f"trim{bit}_level" for bit in range(5)]), vdd)
-    nbias_tran, nref_tran = require(figures, ["nbias_tran", "nref_tran"])
+    if cal > 0.2 * vdd:
+        raise RuntimeError("cal rose again after done")
+    codes = {name: trim_code(require(figures, [f"trim{bit}_{name}" for bit in range(5)]), vdd)
+             for name, _ in checkpoints}
+    code = codes["held"]
+    if (codes["below"], codes["above"]) != (code - 1, code + 1):
+        raise RuntimeError(f"the step ramps ran at codes {codes['below']} and {codes['above']}, not next to {code}")
 
-    # threshold at codes c-1, c and c+1
-    sweeps = "\n".join(sweep(name, value, vdd)
-                       for name, value in (("below", code - 1), ("at", code), ("above", code + 1)))
-    deck = folder / "calibrate_sweep.sp"
-    deck.write_text(SWEEP_DECK.format(analog=analog, sweeps=sweeps, window=SWEEP_WINDOW_V, step=SWEEP_STEP_V))
-    figures = run_spice(deck, folder)
-    threshold, nbias_dc, nref_dc = require(figures, ["threshold_v", "nbias_dc", "nref_dc"])
-    below, at, above = require(figures, ["crossing_below", "crossing_at", "crossing_above"])
-
-    # latch threshold at code c
-    ratio = require(figures, ["source_ratio"])[0]
-    positive, negative, top, stop = ramp(at, ratio)
-    trims = "\n".join(f"Vtrim{bit} trim{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(5))
-    deck = folder / "calibrate_ramp.sp"
-    deck.write_text(RAMP_DECK.format(analog=analog, positive=positive, negative=negative, trims=trims,
-                                     half=vdd / 2, start=RAMP_START_NS, top=top, stop=stop))
-    figures = run_spice(deck, folder)
-    rising, falling, nbias_ramp, nref_ramp = require(figures, ["rising", "falling", "nbias_ramp", "nref_ramp"])
+    if "rising" not in figures or "falling" not in figures:
+        raise RuntimeError(f"the comparator did not flip within {RAMP_SPAN_V * 500:.0f} mV of the taps' threshold")
+    threshold, rising, falling, below, above = require(
+        figures, ["threshold", "rising", "falling", "crossing_below", "crossing_above"])
     latched = latch_threshold(rising, falling, RAMP_SPAN_V)
-
-    # A separate run only sees the same sample if the bias lands where it did.
-    for name, dc, runs in (("NBIAS", nbias_dc, (nbias_tran, nbias_ramp)), ("NREF", nref_dc, (nref_tran, nref_ramp))):
-        if any(abs(dc - level) > 2e-3 for level in runs):
-            raise RuntimeError(f"{name} is {dc:.4f} V in the sweep but {runs} V in the transient runs")
-
     offset, step, steps = residual(below, latched, above, threshold)
+
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"trim_code = {code}")
     print(f"residual_mv = {offset * 1e3:.4f}")
-    print(f"chain_residual_mv = {(at - threshold) * 1e3:.4f}")
     print(f"hysteresis_mv = {(rising - falling) * 1e3:.4f}")
     print(f"step_mv = {step * 1e3:.4f}")
     print(f"residual_steps = {steps:.4f}")

@@ -95,13 +95,78 @@ def test_latch_threshold_averages_both_directions():
         calibrate.latch_threshold(-0.340, -0.360, 12e-3)
 
 
-def test_ramp_spans_the_pins_around_the_center():
-    positive, negative, top, stop = calibrate.ramp(-0.350, 0.5)
-    points = [float(value) for value in positive.split()[1::2]]
-    opposite = [float(value) for value in negative.split()[1::2]]
-    pins = [0.5 * (p - n) for p, n in zip(points, opposite)]
-    assert pins[1] == pytest.approx(-0.356, abs=1e-6)
-    assert pins[2] == pytest.approx(-0.344, abs=1e-6)
-    assert pins[3] == pytest.approx(-0.356, abs=1e-6)
-    assert [0.5 * (p + n) for p, n in zip(points, opposite)] == pytest.approx([calibrate.COMMON_MODE_V] * 4)
-    assert stop - top == pytest.approx(top - calibrate.RAMP_START_NS)
+def pins_at(points, time):
+    return dict(points)[time]
+
+
+def test_timeline_ramps_around_the_center_in_order():
+    timeline = calibrate.Timeline(977.0, -0.350)
+    points = timeline.pins()
+    times = [time for time, _ in points]
+    assert times == sorted(times)
+    assert pins_at(points, timeline.calibrated) == 0.0
+    assert pins_at(points, timeline.ramp_start) == pytest.approx(-0.355, abs=1e-9)
+    assert pins_at(points, timeline.ramp_top) == pytest.approx(-0.345, abs=1e-9)
+    assert pins_at(points, timeline.ramp_end) == pytest.approx(-0.355, abs=1e-9)
+    assert pins_at(points, timeline.below_end) == pytest.approx(-0.342, abs=1e-9)
+    assert pins_at(points, timeline.above_start) == pytest.approx(-0.358, abs=1e-9)
+    assert timeline.ramp_top - timeline.ramp_start == pytest.approx(timeline.ramp_end - timeline.ramp_top)
+    assert timeline.stop == timeline.above_end
+
+
+def test_timeline_stops_the_clock_after_the_latch_ramp():
+    timeline = calibrate.Timeline(977.0, -0.350)
+    last_edge = calibrate.CLOCK_START_NS + 0.975 + (timeline.clock_cycles() - 1) * calibrate.CLOCK_PERIOD_NS
+    assert timeline.ramp_end - calibrate.CLOCK_PERIOD_NS < last_edge < timeline.ramp_end
+    assert last_edge < timeline.below_start
+
+
+def test_sources_divide_by_the_ratio_around_the_common_mode():
+    timeline = calibrate.Timeline(977.0, -0.350)
+    positive, negative = timeline.sources(0.5)
+    times = [float(value.rstrip("n")) for value in positive.split()[0::2]]
+    upper = [float(value) for value in positive.split()[1::2]]
+    lower = [float(value) for value in negative.split()[1::2]]
+    assert times == [time for time, _ in timeline.pins()]
+    assert [(p + n) / 2 for p, n in zip(upper, lower)] == pytest.approx([calibrate.COMMON_MODE_V] * len(times))
+    assert [0.5 * (p - n) for p, n in zip(upper, lower)] == pytest.approx(
+        [value for _, value in timeline.pins()], abs=1e-6)
+
+
+def test_trim_moves_ask_for_one_code_down_then_one_up():
+    timeline = calibrate.Timeline(977.0, -0.350)
+    down, up = (dict((float(time.rstrip("n")), float(level)) for time, level in zip(text.split()[0::2],
+                                                                                     text.split()[1::2]))
+                for text in timeline.trim_moves(1.8))
+
+    def level(points, time):
+        before = max(t for t in points if t <= time)
+        return points[before]
+
+    assert level(down, timeline.ramp_start) == 0 and level(up, timeline.ramp_start) == 0
+    assert level(down, timeline.below_start) == 1.8 and level(up, timeline.below_start) == 0
+    assert level(down, timeline.above_start) == 0 and level(up, timeline.above_start) == 1.8
+
+
+def test_finer_step_is_at_most_half():
+    assert 0 < calibrate.TIME_STEPS["finer"] <= calibrate.TIME_STEPS["signoff"] / 2
+
+
+def test_log_keeps_figures_around_a_failed_measure():
+    text = "\n".join([
+        "rising              =  -3.485895e-01",
+        "Error: measure  falling  when(WHEN) : out of interval",
+        " meas tran falling find pins when v(out)=0.9 fall=1 failed!",
+    ])
+    figures = calibrate.read_log(text, "calibrate.log")
+    assert figures == {"rising": -0.3485895}
+    with pytest.raises(ValueError):
+        calibrate.require(figures, ["rising", "falling"])
+
+
+def test_log_with_a_simulator_error_fails():
+    for line in ("Error: unknown subckt: x1 a b comparator", "doAnalyses: TRAN:  Timestep too small",
+                 "Unable to open input file cosim/calibrate_top.vvp",
+                 "mismatched XSPICE/co-simulator input counts: 6/0"):
+        with pytest.raises(RuntimeError):
+            calibrate.read_log("threshold = -0.35\n" + line + "\n", "calibrate.log")
