@@ -19,13 +19,13 @@ XMPRE PRED NBIAS 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 p
 XMPRELOAD PRELOADD NBIAS 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 m=97 ad=5.8 as=5.8 pd=40.58 ps=40.58
 CNBIAS NBIAS 0 300f $ wire estimate, NBIAS routed past 15 comparators
 
-* NREF gate load: 60 DDA tails of 19/1 and 15 x 31 DAC units of 1.5/5.4, one DDA tail measured
+* NREF gate load: 60 DDA tails of 19/1 and 15 x 32 DAC units of 1.5/5.4, one DDA tail measured
 VDDA DDAD 0 0.35
 VDDALOAD DDALOADD 0 0.35
 XMDDA DDAD NREF 0 0 sky130_fd_pr__nfet_01v8 w=19 l=1 ad=5.51 as=5.51 pd=38.58 ps=38.58
 XMDDALOAD DDALOADD NREF 0 0 sky130_fd_pr__nfet_01v8 w=19 l=1 m=59 ad=5.51 as=5.51 pd=38.58 ps=38.58
 VDAC DACD 0 1.4
-XMDAC DACD NREF 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=5.4 m=465 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XMDAC DACD NREF 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=5.4 m=480 ad=0.44 as=0.44 pd=3.58 ps=3.58
 CNREF NREF 0 300f $ wire estimate
 
 .control

@@ -15,3 +15,29 @@ The sweep limits were first kept as vectors and passed to `dc` as $&start. Vecto
 ## Residual taken from the chain alone
 
 The first cut took the residual from the chain's zero crossing in a DC sweep, which leaves out the StrongARM latch, while the search nulls the whole comparator with the latch included. In `signoff sim -j 2 signoff/levcal4.toml calibrate --corner tt` sample 3 ended at code 15 with a chain residual of -3.02 mV (1.08 steps), although code 16 put the chain within 0.3 mV. The bench now finds the threshold at the calibrated code from a clocked ramp of the input, up and back down, and keeps the DC sweeps only for the trim step. The same run then gave -1.82 mV (0.65 steps) for that sample. The ramp also showed 2.0 to 2.6 mV between the rising and falling flip points at tt, so the comparator remembers its last decision by about one trim step.
+
+## A simulator set-up of its own
+
+The workaround for the sweeps above gave the bench's decks a plain init, while signoff runs every other bench under its own init with HSPICE compatibility (ngbehavior=hsa). The two set-ups draw different mismatch for the same seed, so the comparator that the bench calibrated was not the one that the trim bench and the block benches measure for that seed. We ran one deck of this bench for tt sample 1 by hand under both. Under the sign-off init the search ended at code 11 and the taps' threshold was -348.052 mV. Under the plain init the same deck ended at code 9 with the taps at -348.269 mV, so the offset it trimmed was about two codes (5 mV) away from the sample's own.
+
+The bench now writes no init. Every deck inherits SPICE_USERINIT_DIR from signoff, and the DC sweeps are gone. Calibration, the latch ramp and the trim step now come from one transient, so they see exactly the same sample and bias, and the NBIAS and NREF comparison between runs is no longer needed. After DONE the input ramps up and back down by ±5 mV around the taps' threshold, 0.2 mV a sample, with CAL low and the code held. The sample clock then stops and the bench's wrapper of the logic sets codes c-1 and c+1 in turn, while a slow ramp finds the chain's zero crossing at each, as in the trim bench. One small deck is run first, an operating point of the termination and ladder alone, which gives the centre of the ramps and the source-to-pin ratio. It only places the ramps, and no figure comes from it.
+
+The latch ramp now shows 0.25 to 0.52 mV between the rising and falling flip points over the nine samples of the three corners. We have not rerun the first cut's decks to find which change removed the 2.0 to 2.6 mV noted above.
+
+## Residual on one side of zero
+
+The search keeps the last code whose majority vote is 1, so it ends at the largest code whose threshold lies below zero, and the threshold sits between one step below zero and zero. Nine extra seeds at tt ended at -2.69 to -0.10 mV, all below zero, the worst at 0.98 steps against the limit of 1.
+
+The trim DAC now has a centring unit (see the trim DAC notes) that lowers the threshold by half a step while CAL is high and is idle otherwise. The search then ends with the CAL-mode threshold between one step below zero and zero, and so with the normal-mode threshold within half a step of zero. `signoff sim -j 3 signoff/levcal4.toml calibrate --corner tt,ss_cold,ff_hot --out build/signoff/cal` gave these residuals.
+
+| Corner | Sample | Code | Residual (mV) | Step (mV) | Residual (steps) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 1 | 11 | -0.765 | 2.335 | 0.328 | 127 |
+| tt | 2 | 17 | -1.182 | 2.542 | 0.465 | 126 |
+| tt | 3 | 13 | +0.498 | 2.700 | 0.184 | 125 |
+| ss_cold | 1 | 11 | +0.377 | 2.156 | 0.175 | 116 |
+| ss_cold | 2 | 17 | -0.931 | 2.426 | 0.384 | 119 |
+| ss_cold | 3 | 13 | +0.501 | 2.611 | 0.192 | 120 |
+| ff_hot | 1 | 12 | +0.285 | 2.627 | 0.109 | 127 |
+| ff_hot | 2 | 17 | -1.131 | 2.790 | 0.405 | 125 |
+| ff_hot | 3 | 13 | +0.299 | 2.933 | 0.102 | 128 |

@@ -19,3 +19,9 @@ The units are now 1.5 um wide, one instance a bit with m and mult, and 5.4 um lo
 ## Code 0 outside the ramp at ff_hot
 
 A ±48 mV ramp around each code's nominal crossing missed code 0 of one sample at ff_hot (seed 8, comparator 1), because the step there is 30% above nominal. The ramp is now ±64 mV, which costs no extra time because the transient's step count is set by its maximum step.
+
+## Residual on one side of zero after calibration
+
+The search keeps the largest code whose threshold lies below zero, so with a plain DAC every calibrated comparator ended between one step below zero and zero, and the one-step residual budget was spent by construction (see the calibrate notes). The DAC now carries a centring unit, the same 1.5/5.4 device as the LSB unit. One code moves the differential current by two units, so one unit is worth half a step. While CAL is high XSC pulls it from OUTN, which lowers the threshold by half a step. While CAL is low XSV runs it into VDD, where it has no differential effect but keeps NREF's load and the unit's drain where they are. The search then ends with the normal-mode threshold within half a step of zero. trim_dac has CAL and CALB ports for this, which the comparator wires to the same nets as its calibration switch.
+
+The new devices sit at the end of the subcircuit. Added devices can still change the mismatch that a seed draws, so per-sample figures from before this change are not compared with later ones.
