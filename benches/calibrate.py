@@ -18,12 +18,12 @@ BIAS_WAIT_CYCLES = 4
 CLOCK_CHECK_CYCLES = 8
 CLOCK_PERIOD_NS = 2.0
 CLOCK_EDGE_NS = 0.975
+COMMON_MODE_V = 1.25
+SPICE_TIMEOUT_S = 3600
 
 # The sample clock starts about 30 cycles before CAL rises, because nothing
 # reads the comparator before then and every clocked ns costs CPU.
 CLOCK_START_NS = 100.0
-COMMON_MODE_V = 1.25
-SPICE_TIMEOUT_S = 3600
 
 # The latch threshold comes from a clocked ramp up and back down around the
 # tap threshold, 0.2 mV of input a sample.
@@ -37,9 +37,9 @@ STEP_SPAN_V = 16e-3
 STEP_RAMP_NS = 80.0
 STEP_SETTLE_NS = 20.0
 
-# Largest time step of the run, and the finer one that doc/convergence.md
-# compares it with. The XSPICE bridges leave ngspice's step to breakpoints and
-# this limit, so trtol changes nothing here.
+# Largest time step of the run, and the finer one of the convergence check.
+# With the XSPICE bridges in the deck ngspice steps by breakpoints and this
+# limit alone, so trtol changes nothing here.
 TIME_STEPS = {"signoff": 200e-12, "finer": 20e-12}
 
 

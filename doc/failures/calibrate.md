@@ -41,3 +41,16 @@ The trim DAC now has a centring unit (see the trim DAC notes) that lowers the th
 | ff_hot | 1 | 12 | +0.285 | 2.627 | 0.109 | 127 |
 | ff_hot | 2 | 17 | -1.131 | 2.790 | 0.405 | 125 |
 | ff_hot | 3 | 13 | +0.299 | 2.933 | 0.102 | 128 |
+
+Two more draws at tt, `signoff sim -j 3 signoff/levcal4.toml calibrate --corner tt --seed 2 --out build/signoff/cal_seed2` and the same with `--seed 3`, gave residuals on both sides of zero.
+
+| Seed | Sample | Code | Residual (mV) | Step (mV) | Residual (steps) | CPU (s) |
+|---|---|---|---|---|---|---|
+| 2 | 20001 | 18 | +1.078 | 2.609 | 0.413 | 137 |
+| 2 | 20002 | 19 | +0.169 | 2.420 | 0.070 | 136 |
+| 2 | 20003 | 17 | +0.857 | 2.672 | 0.321 | 130 |
+| 3 | 30001 | 21 | -0.112 | 2.639 | 0.043 | 144 |
+| 3 | 30002 | 15 | +0.342 | 2.686 | 0.127 | 145 |
+| 3 | 30003 | 14 | +1.272 | 2.937 | 0.433 | 146 |
+
+Over the nine samples at tt the residual runs from -1.18 to +1.27 mV, at most 0.465 steps, with a mean of +0.24 mV. The mean may hold a small difference between the threshold in CAL mode and in normal operation, which the centring does not see. The CPU of a sample rose from about 125 s to 145 s as the machine's load grew during these runs.

@@ -25,3 +25,13 @@ A ±48 mV ramp around each code's nominal crossing missed code 0 of one sample a
 The search keeps the largest code whose threshold lies below zero, so with a plain DAC every calibrated comparator ended between one step below zero and zero, and the one-step residual budget was spent by construction (see the calibrate notes). The DAC now carries a centring unit, the same 1.5/5.4 device as the LSB unit. One code moves the differential current by two units, so one unit is worth half a step. While CAL is high XSC pulls it from OUTN, which lowers the threshold by half a step. While CAL is low XSV runs it into VDD, where it has no differential effect but keeps NREF's load and the unit's drain where they are. The search then ends with the normal-mode threshold within half a step of zero. trim_dac has CAL and CALB ports for this, which the comparator wires to the same nets as its calibration switch.
 
 The new devices sit at the end of the subcircuit. Added devices can still change the mismatch that a seed draws, so per-sample figures from before this change are not compared with later ones.
+
+With CAL low the trim bench should see no change. `signoff sim signoff/levcal4.toml trim --corner tt --out build/signoff/trim_tt` (154 s, 289 CPU-s) gave the following.
+
+| Comparator | Step (mV) | Range (sigmas) | Offset sigma (mV) |
+|---|---|---|---|
+| 1 | 2.493 | 6.61 | 6.19 |
+| 8 | 2.486 | 7.00 | 5.83 |
+| 15 | 2.511 | 5.36 | 7.58 |
+
+The step is where it was (2.48 to 2.50 mV before). The offset sigma and the range in sigmas moved by up to 7%, while their product, the half-range, stays at 40.6 to 40.9 mV. The unit adds no differential current with CAL low, so the most likely cause is that the added devices change the mismatch that each of the 40 seeds draws. We have not rerun the old DAC to confirm it. trim_ref_ac at tt gave a phase margin of 87.6° (87.5° before), and startup at tt settled in 362.5 ns (358 ns before), with 32 units a comparator on NREF.
