@@ -26,9 +26,9 @@ The latch ramp now shows 0.25 to 0.52 mV between the rising and falling flip poi
 
 ## Residual on one side of zero
 
-The search keeps the last code whose majority vote is 1, so it ends at the largest code whose threshold lies below zero, and the threshold sits between one step below zero and zero. Nine extra seeds at tt ended at -2.69 to -0.10 mV, all below zero, the worst at 0.98 steps against the limit of 1.
+The search keeps the last code whose majority vote is 1, so it ends at the largest code whose threshold lies below zero, and the threshold sits between one step below zero and zero. In the design review of the first cut, nine samples at tt with seeds outside the bench's own three ended at -2.69 to -0.10 mV, all below zero, the worst at 0.98 steps against the limit of 1.
 
-The trim DAC now has a centring unit (see the trim DAC notes) that lowers the threshold by half a step while CAL is high and is idle otherwise. The search then ends with the CAL-mode threshold between one step below zero and zero, and so with the normal-mode threshold within half a step of zero. `signoff sim -j 3 signoff/levcal4.toml calibrate --corner tt,ss_cold,ff_hot --out build/signoff/cal` gave these residuals.
+The trim DAC now has a centring unit (see the trim DAC notes) that lowers the threshold by half a step while CAL is high and has no differential effect while CAL is low. The search then ends with the CAL-mode threshold between one step below zero and zero, and so with the normal-mode threshold within half a step of zero. `signoff sim -j 3 signoff/levcal4.toml calibrate --corner tt,ss_cold,ff_hot --out build/signoff/cal` gave these residuals.
 
 | Corner | Sample | Code | Residual (mV) | Step (mV) | Residual (steps) | CPU (s) |
 |---|---|---|---|---|---|---|
