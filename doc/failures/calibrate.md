@@ -42,7 +42,7 @@ The trim DAC now has a centring unit (see the trim DAC notes) that lowers the th
 | ff_hot | 2 | 17 | -1.131 | 2.790 | 0.405 | 125 |
 | ff_hot | 3 | 13 | +0.299 | 2.933 | 0.102 | 128 |
 
-To see the centring alone, we ran the bench at tt on a copy of the project in which XSC's gate was tied to VSS, which keeps every device and so every draw. The copy ended at codes 11, 17 and 12 with residuals of -0.765, -1.182 and -2.200 mV (0.328, 0.465 and 0.835 steps). Samples 1 and 2 already sat in the lower half of the step below zero, so the half step did not change their codes, while sample 3 moved from code 12 to 13 and from -0.835 to +0.184 steps.
+To see the centring alone, we ran the bench at tt on a copy of the project in which XSC's gate was tied to VSS, which keeps every device and so every draw. The copy ended at codes 11, 17 and 12 with residuals of -0.765, -1.182 and -2.200 mV (0.328, 0.465 and 0.835 steps). Samples 1 and 2 already sat within half a step below zero, so the half step did not change their codes, while sample 3 moved from code 12 to 13 and from -0.835 to +0.184 steps.
 
 Two more draws at tt, `signoff sim -j 3 signoff/levcal4.toml calibrate --corner tt --seed 2 --out build/signoff/cal_seed2` and the same with `--seed 3`, gave residuals on both sides of zero.
 
