@@ -1,4 +1,4 @@
-levcal4 converter, full-scale ramp at 500 MS/s, trim at mid-scale
+levcal4 converter, full-scale ramp then code hops at 500 MS/s, trim at mid-scale
 .include $ROOT/circuits/comparator.spice
 .include $ROOT/circuits/clock_tree.spice
 .include $ROOT/circuits/encoder.spice
@@ -24,12 +24,29 @@ Rtlow tlow_src tlow 100
 Vcal cal_src 0 0
 Rcal cal_src cal 100
 
-* 50 ohm source, -400 mV to +400 mV at the pins from 20 ns to 220 ns
-* The open-circuit swing is twice the pin swing because the source and the
-* termination divide it.
-Vinp inp_src 0 PWL(0 0.85 20n 0.85 220n 1.65 240n 1.65)
+* 50 ohm source, -400 mV to +400 mV at the pins from 20 ns to 220 ns, then one
+* level a cycle at code centres from 220 ns: hops 15 to 3, 3 to 9, 9 to 2, across
+* full scale, then 16 fixed pseudo-random codes. Open-circuit values are twice
+* the pin swing about 1.25 V, because the source and the termination divide it.
+Vinp inp_src 0 PWL(0 0.85 20n 0.85 220n 1.65
++ 220.1n 1.0250 222n 1.0250 222.1n 1.3250 224n 1.3250 224.1n 0.9750 226n 0.9750
++ 226.1n 0.8750 228n 0.8750 228.1n 1.6250 230n 1.6250 230.1n 0.8750 232n 0.8750
++ 232.1n 1.2750 234n 1.2750 234.1n 1.2250 236n 1.2250 236.1n 1.2250 238n 1.2250
++ 238.1n 1.3250 240n 1.3250 240.1n 1.0250 242n 1.0250 242.1n 1.4750 244n 1.4750
++ 244.1n 1.6250 246n 1.6250 246.1n 1.0750 248n 1.0750 248.1n 0.9750 250n 0.9750
++ 250.1n 0.9750 252n 0.9750 252.1n 0.8750 254n 0.8750 254.1n 1.4750 256n 1.4750
++ 256.1n 1.3250 258n 1.3250 258.1n 0.9250 260n 0.9250 260.1n 1.2250 262n 1.2250
++ 262.1n 1.4250 264n 1.4250 264.1n 1.2750 266n 1.2750 266.1n 1.1250)
 Rinp inp_src inp 50
-Vinn inn_src 0 PWL(0 1.65 20n 1.65 220n 0.85 240n 0.85)
+Vinn inn_src 0 PWL(0 1.65 20n 1.65 220n 0.85
++ 220.1n 1.4750 222n 1.4750 222.1n 1.1750 224n 1.1750 224.1n 1.5250 226n 1.5250
++ 226.1n 1.6250 228n 1.6250 228.1n 0.8750 230n 0.8750 230.1n 1.6250 232n 1.6250
++ 232.1n 1.2250 234n 1.2250 234.1n 1.2750 236n 1.2750 236.1n 1.2750 238n 1.2750
++ 238.1n 1.1750 240n 1.1750 240.1n 1.4750 242n 1.4750 242.1n 1.0250 244n 1.0250
++ 244.1n 0.8750 246n 0.8750 246.1n 1.4250 248n 1.4250 248.1n 1.5250 250n 1.5250
++ 250.1n 1.5250 252n 1.5250 252.1n 1.6250 254n 1.6250 254.1n 1.0250 256n 1.0250
++ 256.1n 1.1750 258n 1.1750 258.1n 1.5750 260n 1.5750 260.1n 1.2750 262n 1.2750
++ 262.1n 1.0750 264n 1.0750 264.1n 1.2250 266n 1.2250 266.1n 1.3750)
 Rinn inn_src inn 50
 
 * output loads
@@ -47,15 +64,20 @@ Xdut vdd 0 inp inn vrt vrb clk cal
 + tlow tlow tlow tlow tmid tlow tlow tlow tlow tmid tlow tlow tlow tlow tmid
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 clkdiv d0 d1 d2 d3 levcal4
 
+* KLU solves this deck about twice as fast as the default solver. trtol=1 keeps
+* the steps across the latch clock edges near 30 ps, where the default took one
+* step of about 85 ps and the latches decided wrong now and then.
+.options klu trtol=1
+
 .control
-save v(clk) v(d0) v(d1) v(d2) v(d3) v(inp) v(inn) v(vdd) i(Vvdd)
-tran 100p 232n
+save v(clk) v(d0) v(d1) v(d2) v(d3) v(inp) v(inn) v(vdd) i(Vvdd) v(xdut.ckl1) v(xdut.q1) v(xdut.xcmp1.p3p) v(xdut.xcmp1.p3n) v(xdut.ckl8) v(xdut.q8) v(xdut.xcmp8.p3p) v(xdut.xcmp8.p3n) v(xdut.ckl12) v(xdut.q12) v(xdut.xcmp12.p3p) v(xdut.xcmp12.p3n) v(xdut.ckl13) v(xdut.q13) v(xdut.xcmp13.p3p) v(xdut.xcmp13.p3n) v(xdut.ckl14) v(xdut.q14) v(xdut.xcmp14.p3p) v(xdut.xcmp14.p3n) v(xdut.ckl15) v(xdut.q15) v(xdut.xcmp15.p3p) v(xdut.xcmp15.p3n)
+tran 100p 276n
 let supply_power = -v(vdd) * i(Vvdd)
 meas tran power_avg avg supply_power from=20n to=220n
 let power_mw = power_avg * 1e3
 echo "power_mw = $&power_mw"
 set wr_singlescale
 set wr_vecnames
-wrdata converter.dat v(clk) v(d0) v(d1) v(d2) v(d3) v(inp) v(inn)
+wrdata converter.dat v(clk) v(d0) v(d1) v(d2) v(d3) v(inp) v(inn) v(xdut.ckl1) v(xdut.q1) v(xdut.xcmp1.p3p) v(xdut.xcmp1.p3n) v(xdut.ckl8) v(xdut.q8) v(xdut.xcmp8.p3p) v(xdut.xcmp8.p3n) v(xdut.ckl12) v(xdut.q12) v(xdut.xcmp12.p3p) v(xdut.xcmp12.p3n) v(xdut.ckl13) v(xdut.q13) v(xdut.xcmp13.p3p) v(xdut.xcmp13.p3n) v(xdut.ckl14) v(xdut.q14) v(xdut.xcmp14.p3p) v(xdut.xcmp14.p3n) v(xdut.ckl15) v(xdut.q15) v(xdut.xcmp15.p3p) v(xdut.xcmp15.p3n)
 .endc
 .end
