@@ -41,8 +41,13 @@ pending:
 # finer step or tolerance on the same netlist, at the corners in CORNERS.
 # doc/convergence.md records the results against the sign-off settings.
 CORNERS ?= tt
+JOBS ?= 1
 CONVERGENCE ?= resolve
 FINER_resolve := s/^tran 5p 16n$$/tran 2.5p 16n/
+FINER_clock_tree := s/^tran 5p 4.5n$$/tran 2.5p 4.5n/
+FINER_cal_settle := s/^tran 20p 250n$$/tran 10p 250n/
+FINER_memory := s/^tran 10p \([0-9]*n\)$$/tran 5p \1/
+FINER_converter := s/^\.options klu trtol=1$$/.options klu trtol=0.5/
 
 build/convergence/%.sp: benches/%.sp Makefile
 	mkdir -p $(@D)
@@ -51,7 +56,7 @@ build/convergence/%.sp: benches/%.sp Makefile
 
 convergence: $(CONVERGENCE:%=build/convergence/%.sp)
 	for bench in $(CONVERGENCE); do \
-		$(SIGNOFF) sim runs/convergence.toml $$bench --corner $(CORNERS) --out $(BUILD)/signoff/convergence.$$bench || exit 1; \
+		$(SIGNOFF) sim runs/convergence.toml $$bench --corner $(CORNERS) -j $(JOBS) --out $(BUILD)/signoff/convergence.$$bench || exit 1; \
 	done
 
 clean:
