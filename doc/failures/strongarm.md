@@ -5,3 +5,16 @@
 The first comparator drove a NAND SR latch straight from the StrongARM's regenerative nodes. A NAND input's gate capacitance depends on the state of the gate, so the node that had lost the previous decision carried a different load from the one that had won, and each decision leaned towards the last one. The calibrate bench showed it as 2.0 to 3.8 mV between the rising and falling flip points of comparator 1 on a slow clocked ramp, and the calibration then ended up to 1.17 steps from zero (`signoff sim signoff/levcal4.toml calibrate`, tt and ff_hot). Reading the chain output at the sampling edges of one such ramp (tt, sample 2), the latch flipped up with +7.7 mV on the third preamplifier's output and back down only at -61 mV.
 
 Each regenerative node now drives one inverter of the same size, and the inverters drive a NOR SR latch. Both nodes are precharged high at every edge, so both inverter gates present the same load. The same ramp then flipped at -20.8 mV and -30.8 mV on the chain, and the input-referred gap fell from 2.2 mV to 0.4 mV.
+
+## Wrong decisions at the first cut's time step
+
+The converter's code decreases came from the transient's step across the latch clock edge, not from the latch (see the converter failure notes). The memory bench shows the same effect on comparator 12 alone. We ran it once with the first cut's settings, a copy of benches/memory.sp with both `tran 10p` lines changed to `tran 100p` and the default trtol, through `signoff sim` at tt.
+
+| Settings | After a run of 0s (mV) | After a run of 1s (mV) | After one opposite decision (mV) | Spread (mV) | Largest step across the latch edge |
+|---|---|---|---|---|---|
+| `tran 100p`, trtol=7 | 198.82 | 198.82 | 199.32 | 0.60 | 84 ps (median 74 ps) |
+| `tran 10p` (sign-off) | 200.12 | 200.12 | 200.22 | 0.10 | 10 ps |
+
+At the coarse step every decision between 198.8 and 200.1 mV came out 1 where the converged run decides 0, and right after an opposite decision the threshold moved by a further 0.5 mV. The bench's coarse centring stage also put its first 1 two millivolts low. Note that the spread alone stays just under the 0.625 mV limit at the coarse step, so the fault shows in the threshold itself rather than in the memory row.
+
+A first version of the bench clocked the latch through one leaf buffer straight from the source. At `tran 100p` it then decided exactly as at 10 ps, because the latch edge came within about 100 ps of the source edge, where ngspice restarts with small steps after the breakpoint. The bench now drives the latch through the macro's spine driver (clkbuf_16 with 150 fF) and a leaf buffer, so the latch edge comes as late after the source edge as in the macro. The same version also changed its input 0.3 ns after the source edge, which with the longer clock path fell inside the decision and read 1.5 mV of spread at 10 ps. The input now changes 0.8 ns after the source edge.

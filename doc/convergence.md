@@ -1,0 +1,90 @@
+# Time-step convergence
+
+The StrongARM latch in each comparator decides within about 100 ps of its clock edge. A transient that steps across that edge in one go integrates the input and starts the regeneration inside a single step, and the decision then comes out wrong now and then. So every testbench whose figure rests on a latch decision runs at settings that we have shown to converge: a finer run on the same netlist, with half the maximum step or a tighter truncation-error tolerance (trtol), must give identical codes and decisions, and every other figure within a tenth of its limit. We keep the cheapest settings that pass.
+
+The finer decks are made from the benches by the `FINER_` expressions in the Makefile and run outside CI, one bench after the other:
+
+```
+make convergence CONVERGENCE="converter memory" CORNERS=tt,ss_cold JOBS=2
+```
+
+The sign-off settings were run with `signoff sim signoff/levcal4.toml BENCH --corner CORNER`. CPU is the user and system time of the ngspice process, read every 5 s while it ran, with four of these runs and up to four others sharing the eight cores, so it is a few percent high against an idle machine.
+
+## Converter
+
+### Where the time goes
+
+We ran the first 24 ns of the first cut's converter deck at tt, with `rusage all` and comparator 12's latch nodes saved, under four settings at the same time.
+
+| Solver and step | Accepted points | Rejected points | Newton iterations | Analysis CPU (s) | Largest step across a latch edge (ps) | Points within 220 ps of the edge |
+|---|---|---|---|---|---|---|
+| Sparse, trtol=7, `tran 100p` (first cut) | 588 | 139 | 3468 | 270 | 84 | 3 |
+| KLU, trtol=7, `tran 100p` | 590 | 141 | 3435 | 101 | 84 | 3 |
+| KLU, trtol=1, `tran 100p` | 1210 | 400 | 6251 | 176 | 29 | 16 |
+| KLU, trtol=7, 10 ps maximum step | 2547 | 0 | 8570 | 242 | 10 | 22 |
+
+Almost all of the time goes into Newton iterations, at about 28 ms each on this deck, and three quarters of that is device evaluation. KLU takes the same points as Sparse and cuts the factor time from 87 s to 12 s, so it is 2.7 times faster on this deck with the same waveforms (power 32.071 mW in both). Reading the netlist and expanding the subcircuits adds 26 s to every run.
+
+At the default trtol the step across every latch clock edge was 84 ps. Comparator 12's decision time (from its clock edge to 0.9 V between the regenerative nodes) then differed by up to 183 ps from the 10 ps run, while trtol=1 came within 0.9 ps of it. The 10 ps maximum step costs 1.37 times as many iterations as trtol=1, because it forces small steps through the whole cycle. We did not shorten the 20 ns before the ramp, which is 7% of the transient, because the codes, the plots and the first cut's records all count from it.
+
+### Settings and results
+
+The converter deck runs `.options klu trtol=1` with `tran 100p 276n`, and the finer run takes trtol=0.5 on the same netlist (`FINER_converter`).
+
+Both settings read the same 100 ramp codes, the same 24 hop codes and the same 744 checked latch decisions, with none against its chain output. The post script's chain gains (slope of the third preamplifier's output against the input at each crossing) agreed to the printed 0.1.
+
+| Corner | Settings | Codes present | Code decreases | Hop errors | Decision errors | Power (mW) | Chain gain, comparators 1 to 15 | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | trtol=1 (sign-off) | 16 | 0 | 0 | 0 of 744 | 31.866 | 33.4 to 33.9 | 2055 |
+| tt | trtol=0.5 | 16 | 0 | 0 | 0 of 744 | 31.862 | 33.4 to 33.9 | 2500 |
+| ss_cold | trtol=1 (sign-off) | 16 | 0 | 0 | 0 of 743 | 21.196 | 42.2 to 44.7 | 2125 |
+| ss_cold | trtol=0.5 | SS_FINER |
+| ff_hot | trtol=1 (sign-off) | 16 | 0 | 0 | 0 of 744 | 49.066 | 26.5 to 26.8 | 1980 |
+
+The finer run was made at tt and ss_cold only. The first cut's deck, with the Sparse solver, the default trtol and a 232 ns transient, took 2180 to 2350 s a corner, so the hops and decision checks now ride on the ramp's transient for about the CPU that the ramp alone used to cost, and the separate code-hop deck (880 to 915 s a corner) is gone.
+
+## Memory
+
+The memory bench runs `tran 10p` in both of its transients, and the finer run takes `tran 5p` (`FINER_memory`).
+
+The bench's coarse stage centres the fine staircase, so the finer run's staircase could in principle sit elsewhere. At tt both runs centred it on the same 200.87 mV, and every threshold came out identical.
+
+| Corner | Settings | After a run of 0s (mV) | After a run of 1s (mV) | After one opposite decision (mV) | spread_mv | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | `tran 10p` (sign-off) | 200.117 | 200.117 | 200.217 | 0.10 | 115 |
+| tt | `tran 5p` | 200.117 | 200.117 | 200.217 | 0.10 | 155 |
+| ss_cold | `tran 10p` (sign-off) | 200.185 | 200.185 | 200.485 | 0.30 | 85 |
+| ss_cold | `tran 5p` | MEM_SS |
+| ff_hot | `tran 10p` (sign-off) | 200.182 | 200.182 | 200.082 | 0.10 | 85 |
+| ff_hot | `tran 5p` | MEM_FF |
+
+The staircase moves 0.1 mV a cycle at the pins, so each threshold is known to 0.1 mV and a spread of 0.1 mV is one step. The CPU is over the 60 s that we aimed for, mostly because the coarse stage and the three staircases need 288 ns of transient at a 10 ps step.
+
+## Resolve
+
+The resolve bench runs `tran 5p 16n`, and the finer run takes `tran 2.5p 16n` (`FINER_resolve`). The decision time moved by at most 0.32 ps against its 0.9 ns limit.
+
+| Corner | t_valid_ns at 5 ps | t_valid_ns at 2.5 ps |
+|---|---|---|
+| tt | 0.3411 | 0.3409 |
+| ss_cold | 0.49535 | 0.49527 |
+| ff_hot | 0.26987 | 0.26955 |
+
+## Clock tree
+
+The clock tree bench runs `tran 5p 4.5n`, and the finer run takes `tran 2.5p 4.5n` (`FINER_clock_tree`). Its figures moved by 0.02 ps against limits of 5 ps (skew) and 100 ps (hold window), so the step stays.
+
+| Corner | Settings | skew_ps | hold_window_ps | CPU (s) |
+|---|---|---|---|---|
+| tt | `tran 5p` (sign-off) | 0.896 | 343.04 | 120 |
+| tt | `tran 2.5p` | 0.912 | 343.07 | 180 |
+CLK_SS
+
+## Reference settling
+
+The reference settling bench runs `tran 20p 250n`, and the finer run takes `tran 10p 250n` (`FINER_cal_settle`). Its settling times moved by at most 1.3 ps against the 80 ns limit, so the step stays. This bench rests on no latch decision, but the comparator is clocked through it for the kickback.
+
+| Corner | Settings | cal_settle_ns | tap_settle_ns | CPU (s) |
+|---|---|---|---|---|
+| tt | `tran 20p` (sign-off) | 0.4436 | 1.2059 | 40 |
+| tt | `tran 10p` | 0.4448 | 1.2064 | 55 |
