@@ -47,16 +47,16 @@ The finer run was made at tt and ss_cold only. The first cut's deck, with the Sp
 
 The memory bench runs `tran 10p` in both of its transients, and the finer run takes `tran 5p` (`FINER_memory`).
 
-The bench's coarse stage centres the fine staircase, so the finer run's staircase could in principle sit elsewhere. At tt both runs centred it on the same 200.87 mV, and every threshold came out identical.
+The bench's coarse stage centres the fine staircase, so the finer run's staircase could in principle sit elsewhere. At every corner both runs centred it in the same place, and every threshold came out identical.
 
 | Corner | Settings | After a run of 0s (mV) | After a run of 1s (mV) | After one opposite decision (mV) | spread_mv | CPU (s) |
 |---|---|---|---|---|---|---|
 | tt | `tran 10p` (sign-off) | 200.117 | 200.117 | 200.217 | 0.10 | 115 |
 | tt | `tran 5p` | 200.117 | 200.117 | 200.217 | 0.10 | 155 |
 | ss_cold | `tran 10p` (sign-off) | 200.185 | 200.185 | 200.485 | 0.30 | 85 |
-| ss_cold | `tran 5p` | MEM_SS |
+| ss_cold | `tran 5p` | 200.185 | 200.185 | 200.485 | 0.30 | 145 |
 | ff_hot | `tran 10p` (sign-off) | 200.182 | 200.182 | 200.082 | 0.10 | 85 |
-| ff_hot | `tran 5p` | MEM_FF |
+| ff_hot | `tran 5p` | 200.182 | 200.182 | 200.082 | 0.10 | 155 |
 
 The staircase moves 0.1 mV a cycle at the pins, so each threshold is known to 0.1 mV and a spread of 0.1 mV is one step. The CPU is over the 60 s that we aimed for, mostly because the coarse stage and the three staircases need 288 ns of transient at a 10 ps step.
 
@@ -72,13 +72,14 @@ The resolve bench runs `tran 5p 16n`, and the finer run takes `tran 2.5p 16n` (`
 
 ## Clock tree
 
-The clock tree bench runs `tran 5p 4.5n`, and the finer run takes `tran 2.5p 4.5n` (`FINER_clock_tree`). Its figures moved by 0.02 ps against limits of 5 ps (skew) and 100 ps (hold window), so the step stays.
+The clock tree bench runs `tran 5p 4.5n`, and the finer run takes `tran 2.5p 4.5n` (`FINER_clock_tree`). Its figures moved by at most 0.04 ps against limits of 5 ps (skew) and 100 ps (hold window), so the step stays.
 
 | Corner | Settings | skew_ps | hold_window_ps | CPU (s) |
 |---|---|---|---|---|
 | tt | `tran 5p` (sign-off) | 0.896 | 343.04 | 120 |
 | tt | `tran 2.5p` | 0.912 | 343.07 | 180 |
-CLK_SS
+| ss_cold | `tran 5p` (sign-off) | 0.902 | 533.99 | 95 |
+| ss_cold | `tran 2.5p` | 0.892 | 533.95 | 170 |
 
 ## Reference settling
 

@@ -18,3 +18,5 @@ The converter's code decreases came from the transient's step across the latch c
 At the coarse step every decision between 198.8 and 200.1 mV came out 1 where the converged run decides 0, and right after an opposite decision the threshold moved by a further 0.5 mV. The bench's coarse centring stage also put its first 1 two millivolts low. Note that the spread alone stays just under the 0.625 mV limit at the coarse step, so the fault shows in the threshold itself rather than in the memory row.
 
 A first version of the bench clocked the latch through one leaf buffer straight from the source. At `tran 100p` it then decided exactly as at 10 ps, because the latch edge came within about 100 ps of the source edge, where ngspice restarts with small steps after the breakpoint. The bench now drives the latch through the macro's spine driver (clkbuf_16 with 150 fF) and a leaf buffer, so the latch edge comes as late after the source edge as in the macro. The same version also changed its input 0.3 ns after the source edge, which with the longer clock path fell inside the decision and read 1.5 mV of spread at 10 ps. The input now changes 0.8 ns after the source edge.
+
+We checked that the memory bench catches a latch that remembers. A copy of the circuits with the first cut's arrangement planted back (the regenerative nodes driving a NAND set-reset latch directly, with no output inverters) was run through `signoff sim` at tt with the bench unchanged. Its coarse stage found the first 1 at 201.87 mV after a run of 0s, while the fine staircase then decided 1 at every level down to 199.67 mV. The threshold had moved by more than 2.2 mV with the held decision, so the staircase started past it, the post script stopped with "the staircase starts past the threshold", and the latch_memory row fails on the missing figure.
