@@ -14,16 +14,16 @@ The sign-off settings were run with `signoff sim signoff/levcal4.toml BENCH --co
 
 ### Where the time goes
 
-We ran the first 24 ns of the first cut's converter deck at tt, with `rusage all` and comparator 12's latch nodes saved, under four settings at the same time.
+We ran the first 24 ns of the first cut's converter deck at tt under four settings at the same time, each a copy of the deck with `rusage all` after the transient and comparator 12's latch nodes saved, through `signoff sim` at tt. The analysis time is the one that `rusage` prints.
 
-| Solver and step | Accepted points | Rejected points | Newton iterations | Analysis CPU (s) | Largest step across a latch edge (ps) | Points within 220 ps of the edge |
+| Solver and step | Accepted points | Rejected points | Newton iterations | Analysis time (s) | Largest step across a latch edge (ps) | Points within 220 ps of the edge |
 |---|---|---|---|---|---|---|
 | Sparse, trtol=7, `tran 100p` (first cut) | 588 | 139 | 3468 | 270 | 84 | 3 |
 | KLU, trtol=7, `tran 100p` | 590 | 141 | 3435 | 101 | 84 | 3 |
 | KLU, trtol=1, `tran 100p` | 1210 | 400 | 6251 | 176 | 29 | 16 |
 | KLU, trtol=7, 10 ps maximum step | 2547 | 0 | 8570 | 242 | 10 | 22 |
 
-Almost all of the time goes into Newton iterations, at about 28 ms each on this deck, and three quarters of that is device evaluation. KLU takes the same points as Sparse and cuts the factor time from 87 s to 12 s, so it is 2.7 times faster on this deck with the same waveforms (power 32.071 mW in both). Reading the netlist and expanding the subcircuits adds 26 s to every run.
+Almost all of the time goes into Newton iterations, at about 28 ms each on this deck, and with KLU three quarters of that is device evaluation. KLU takes the same points as Sparse and cuts the factor time from 87 s to 12 s, so it is 2.7 times faster on this deck with the same waveforms (power 32.071 mW in both). Reading the netlist and expanding the subcircuits adds 26 s to every run.
 
 At the default trtol the step across every latch clock edge was 84 ps. Comparator 12's decision time (from its clock edge to 0.9 V between the regenerative nodes) then differed by up to 183 ps from the 10 ps run, while trtol=1 came within 0.9 ps of it. The 10 ps maximum step costs 1.37 times as many iterations as trtol=1, because it forces small steps through the whole cycle. We did not shorten the 20 ns before the ramp, which is 7% of the transient, because the codes, the plots and the first cut's records all count from it.
 
@@ -33,7 +33,7 @@ The converter deck runs `.options klu trtol=1` with `tran 100p 276n`, and the fi
 
 Both settings read the same 100 ramp codes, the same 24 hop codes and the same 744 checked latch decisions, with none against its chain output. The post script's chain gains (slope of the third preamplifier's output against the input at each crossing) agreed to the printed 0.1.
 
-| Corner | Settings | Codes present | Code decreases | Hop errors | Decision errors | Power (mW) | Chain gain, comparators 1 to 15 | CPU (s) |
+| Corner | Settings | Codes present | Code decreases | Hop errors | Decision errors | Power (mW) | Chain gain, comparators 1, 8 and 12 to 15 | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
 | tt | trtol=1 (sign-off) | 16 | 0 | 0 | 0 of 744 | 31.866 | 33.4 to 33.9 | 2055 |
 | tt | trtol=0.5 | 16 | 0 | 0 | 0 of 744 | 31.862 | 33.4 to 33.9 | 2500 |
