@@ -14,7 +14,7 @@ The sign-off settings were run with `signoff sim signoff/levcal4.toml BENCH --co
 
 ### Where the time goes
 
-We ran the first 24 ns of the first cut's converter deck at tt under four settings at the same time, each a copy of the deck with `rusage all` after the transient and comparator 12's latch nodes saved, through `signoff sim` at tt. The analysis time is the one that `rusage` prints.
+We ran the first 24 ns of the first cut's converter deck at tt under four settings at the same time. Each run was a copy of the deck with `rusage all` after the transient and comparator 12's latch nodes saved, run through `signoff sim`. The analysis time is the one that `rusage` prints.
 
 | Solver and step | Accepted points | Rejected points | Newton iterations | Analysis time (s) | Largest step across a latch edge (ps) | Points within 220 ps of the edge |
 |---|---|---|---|---|---|---|
