@@ -31,7 +31,7 @@ At the default trtol the step across every latch clock edge was 84 ps. Comparato
 
 The converter deck runs `.options klu trtol=1` with `tran 100p 276n`, and the finer run takes trtol=0.5 on the same netlist (`FINER_converter`).
 
-At tt and at ss_cold both settings read the same 100 ramp codes, the same 24 hop codes and the same checked latch decisions, with none against its chain output. Power agreed within 0.004 mW against the 40 mW limit, and the post script's chain gains (slope of the third preamplifier's output against the input at each crossing) within 0.1.
+At every corner both settings read the same 100 ramp codes, the same 24 hop codes and the same checked latch decisions, with none against its chain output. Power agreed within 0.005 mW against the 40 mW limit, and the post script's chain gains (slope of the third preamplifier's output against the input at each crossing) within 0.1.
 
 | Corner | Settings | Codes present | Code decreases | Hop errors | Decision errors | Power (mW) | Chain gain, comparators 1, 8 and 12 to 15 | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
@@ -40,8 +40,9 @@ At tt and at ss_cold both settings read the same 100 ramp codes, the same 24 hop
 | ss_cold | trtol=1 (sign-off) | 16 | 0 | 0 | 0 of 743 | 21.196 | 42.2 to 44.7 | 2125 |
 | ss_cold | trtol=0.5 | 16 | 0 | 0 | 0 of 743 | 21.196 | 42.1 to 44.8 | 2285 |
 | ff_hot | trtol=1 (sign-off) | 16 | 0 | 0 | 0 of 744 | 49.066 | 26.5 to 26.8 | 1980 |
+| ff_hot | trtol=0.5 | 16 | 0 | 0 | 0 of 744 | 49.061 | 26.5 to 26.8 | 2170 |
 
-The finer run was made at tt and ss_cold only. The first cut's deck, with the Sparse solver, the default trtol and a 232 ns transient, took 2180 to 2350 s a corner, so the hops and decision checks now ride on the ramp's transient for about the CPU that the ramp alone used to cost, and the separate code-hop deck (880 to 915 s a corner) is gone.
+The first cut's deck, with the Sparse solver, the default trtol and a 232 ns transient, took 2180 to 2350 s a corner, so the hops and decision checks now ride on the ramp's transient for about the CPU that the ramp alone used to cost, and the separate code-hop deck (880 to 915 s a corner) is gone.
 
 ## Memory
 
