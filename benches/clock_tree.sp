@@ -75,6 +75,8 @@ Cclkdiv clkdiv 0 10f
 .csparam low_vdd={0.2*vdd}
 .csparam high_vdd={0.8*vdd}
 
+.options klu
+
 .control
 set num_threads=1
 save v(cke) v(q1) v(q8) v(q15) v(ckl1) v(ckl2) v(ckl3) v(ckl4) v(ckl5) v(ckl6) v(ckl7) v(ckl8) v(ckl9) v(ckl10) v(ckl11) v(ckl12) v(ckl13) v(ckl14) v(ckl15)

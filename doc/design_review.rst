@@ -171,7 +171,7 @@ its runs repeated at finer time steps. A test marked *pending* is listed in
        and 12 to 15 against the sign of their chain output on the
        converter's ramp.
      - Rows ``latch_memory`` (at most 0.625 mV, a quarter step) and
-       ``latch_decision_sign`` at every corner.
+       ``latch_decisions`` at every corner.
    * - 22
      - The calibrate bench gave its decks a plain ngspice init, which draws
        other mismatch for the same seed than the sign-off set-up, so the
