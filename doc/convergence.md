@@ -37,12 +37,13 @@ At every corner both settings read the same 100 ramp codes, the same 24 hop code
 |---|---|---|---|---|---|---|---|---|
 | tt | trtol=1 (sign-off) | 16 | 0 | 0 | 0 of 744 | 31.866 | 33.4 to 33.9 | 2055 |
 | tt | trtol=0.5 | 16 | 0 | 0 | 0 of 744 | 31.862 | 33.4 to 33.9 | 2500 |
+| tt | Sparse, trtol=7 (first cut) | 16 | 1 | 0 | 6 of 744 | 31.915 | 33.6 to 34.1 | 2710 |
 | ss_cold | trtol=1 (sign-off) | 16 | 0 | 0 | 0 of 743 | 21.196 | 42.2 to 44.7 | 2125 |
 | ss_cold | trtol=0.5 | 16 | 0 | 0 | 0 of 743 | 21.196 | 42.1 to 44.8 | 2285 |
 | ff_hot | trtol=1 (sign-off) | 16 | 0 | 0 | 0 of 744 | 49.066 | 26.5 to 26.8 | 1980 |
 | ff_hot | trtol=0.5 | 16 | 0 | 0 | 0 of 744 | 49.061 | 26.5 to 26.8 | 2170 |
 
-The first cut's deck, with the Sparse solver, the default trtol and a 232 ns transient, took 2180 to 2350 s a corner, so the hops and decision checks now ride on the ramp's transient for about the CPU that the ramp alone used to cost, and the separate code-hop deck (880 to 915 s a corner) is gone.
+The same deck at the first cut's settings (a copy without the `.options` line) read 11 12 11 12 near comparator 12 again, and six latch decisions against the chain output, one or two each in comparators 1, 8, 12, 13 and 15, so the decision row catches the fault that the ramp's codes only sometimes show. The first cut's deck, with the Sparse solver, the default trtol and a 232 ns transient, took 2180 to 2350 s a corner, so the hops and decision checks now ride on the ramp's transient for about the CPU that the ramp alone used to cost, and the separate code-hop deck (880 to 915 s a corner) is gone.
 
 ## Memory
 
