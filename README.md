@@ -68,9 +68,11 @@ The project needs ngspice (45), Icarus Verilog, Yosys with read_slang, the sky13
 ```
 make converter      # set-up, then the converter bench at the typical corner
 make check          # set-up, the Python tests, the RTL build and the whole signoff run
+make convergence CONVERGENCE="converter memory" CORNERS=tt,ss_cold JOBS=2
+                    # the latch-deciding benches again at a finer step, outside CI
 ```
 
-`make converter` prints the converter's codes present, code decreases and power. `make check` is what CI runs (`.ci/run`), followed by the open items. While working on one block, `signoff sim signoff/levcal4.toml BENCH --corner tt` runs one bench at one corner.
+`make converter` prints the converter's codes present, code decreases, code-hop errors, latch decisions against the chain output, and power. `make check` is what CI runs (`.ci/run`), followed by the open items. While working on one block, `signoff sim signoff/levcal4.toml BENCH --corner tt` runs one bench at one corner.
 
 ## Ports
 
@@ -92,9 +94,10 @@ levcal4_cal (rtl/levcal4_cal.sv) has clk, rst_n, therm[14:0], clkdiv, cal, trim[
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one SPICE subcircuit a block, levcal4.spice is the macro top |
+| circuits/ | one SPICE subcircuit a block, comparator_array.spice holds the fifteen comparators with the tap and TRIM mapping, levcal4.spice is the macro top |
 | benches/ | ngspice decks and the command benches with their post-processing |
 | rtl/ | levcal4_cal |
 | signoff/ | levcal4.toml (benches, cells, project rows), the locked levcal4.limits.toml, pending |
+| runs/ | configurations for runs outside CI (time-step convergence) |
 | tests/ | pytest tests of the measurement code and of the netlists |
-| doc/ | design review, datasheet, notes on design failures |
+| doc/ | design review, datasheet, time-step convergence records, notes on design failures |

@@ -24,11 +24,13 @@ The StrongARM latch samples the third preamplifier on the rising edge of CLK. It
 
 The trim DAC steers five binary-weighted NMOS currents (1 to 16 units of about 1.5 µA) between the first preamplifier's two output nodes. Code c gives (2c-31) units, so a higher code raises the threshold, and code 16 sits half a step above zero. The unit is 1.5 µm wide so that its share of the trim reference current stays within 1% over corners.
 
+Each DAC also has a centring unit, one more unit source of the LSB size and so worth half a step. While CAL is high it draws its current from the first preamplifier's negative output, which lowers the threshold by half a step, and while CAL is low it runs into VDD and has no differential effect. The search keeps the largest code whose threshold in CAL mode lies below zero, so after CAL falls the threshold lies within half a step of zero on either side. For example, a comparator whose CAL-mode threshold at code 13 is -1.2 mV ends at code 13 and sits at +0.05 mV in normal operation with a 2.5 mV step.
+
 The calibration switch sits on the reference side. With CAL low, transmission gates connect REFP and REFN to the comparator's taps. With CAL high they connect REFP to INP and REFN to INN, so both DDA pairs see zero and the latch output is the sign of the offset plus the trim. Each reference gate has a 130 fF MIM capacitor.
 
 ### Bias and trim reference
 
-The constant-gm reference sets NBIAS for the 45 preamplifier tails (about 100 µA each at tt). Its start-up circuit kicks the core from any supply ramp and turns off once the core runs. The trim reference forces VRT-VRB across a 20 kΩ res_high_po resistor with an OTA that drives the gate of the common-source NMOS sinking that current. The DDA tails and the trim DAC units mirror that gate (NREF), whose 2 pF MIM capacitor sets the loop's dominant pole.
+The constant-gm reference sets NBIAS for the 45 preamplifier tails (about 100 µA each at tt). Its start-up circuit kicks the core from any supply ramp and turns off once the core runs. The trim reference forces VRT-VRB across a 20 kΩ res_high_po resistor with an OTA that drives the gate of the common-source NMOS sinking that current. The DDA tails and the trim DAC units (32 a comparator, the centring unit included) mirror that gate (NREF), whose 2 pF MIM capacitor sets the loop's dominant pole.
 
 ### Clock and encoder
 
@@ -36,7 +38,7 @@ One clkbuf_16 drives the encoder flops and another a spine along the comparators
 
 ### Calibration
 
-After reset levcal4_cal checks that CLKDIV runs, waits for the bias, raises CAL and waits 80 ns for the reference gates. For each comparator in turn it runs a 5-bit successive-approximation search from code 16, with 4 settling cycles and 7 votes a bit through a two-flop synchronizer. It then drops CAL, waits another 80 ns and raises DONE. A search that ends at code 0 or 31, or a stopped sample clock, raises CAL_ERROR. With the default parameters the sequence takes about 1,200 cycles, 12 µs at 100 MHz.
+After reset levcal4_cal checks that CLKDIV runs, waits for the bias, raises CAL and waits 80 ns for the reference gates. For each comparator in turn it runs a 5-bit successive-approximation search from code 16, with 4 settling cycles and 7 votes a bit through a two-flop synchronizer. The centring unit in the DAC puts the result within half a step of zero. It then drops CAL, waits another 80 ns and raises DONE. A search that ends at code 0 or 31, or a stopped sample clock, raises CAL_ERROR. With the default parameters the sequence takes about 1,200 cycles, 12 µs at 100 MHz.
 
 The stopped-clock check does not sample CLKDIV on the logic clock. CLKDIV clocks a flag flop that the logic clears, waits eight cycles for and reads through a synchronizer, which works for a logic clock at CLK/16 or any submultiple of it.
 
