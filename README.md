@@ -21,43 +21,71 @@ levcal4 is a self-calibrating 4-bit, 500 MS/s flash ADC hard macro on SKY130 for
 
 ## Results
 
-Every figure below comes from the CI run of `signoff run signoff/levcal4.toml` on this version (the whole sign-off, 2026-12-20), on the schematic netlists with junction areas and estimated wire loads. No layout is drawn yet, so rows that the specification holds after extraction are met on the schematic only. A range is the spread over comparators, samples or ramps at that corner. The run time is the wall time of each bench run in that CI run, with eight single-threaded runs sharing eight cores, so it is close to the CPU time of the run.
+Every figure below comes from the CI run of `.ci/run` on a fresh clone of this version (the whole `signoff run signoff/levcal4.toml`, 2026-12-21), on the schematic netlists with junction areas and estimated wire loads. No layout is drawn yet, so rows that the specification holds after extraction are met on the schematic only. A range is the spread over comparators, samples or ramps at that corner, and the margin is taken at the worst corner. Every bench whose figure rests on a latch decision runs at a time step shown to converge against a finer run on the same netlist (doc/convergence.md, `make convergence`).
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench, run time a corner |
+| Row | Limit | tt | ss_cold | ff_hot | Worst margin |
 |---|---|---|---|---|---|
-| chain_gain (dB) | ≥ 26 | 30.51 | 32.43 | 28.46 | chain_ac, 2 s |
-| chain_bandwidth (MHz) | ≥ 500 | 903 | 732 | 1083 | chain_ac |
-| chain_peaking (dB) | ≤ 1 | 0 | 0 | 0 | chain_ac |
-| resolve_time (ns) | ≤ 0.9 (stretch 0.55) | 0.341 | 0.495 | 0.270 | resolve, 11 to 12 s |
-| trim_step (mV) | 2 to 3 | 2.48 to 2.50 | 2.31 to 2.34 | 2.76 to 2.78 | trim, 40 seeds, 150 to 200 s |
-| trim_range (sigma) | ≥ 4 | 5.40 to 6.54 | 5.33 to 6.37 | 5.75 to 7.04 | trim |
-| pre-trim offset sigma (mV, datasheet) | plan ≤ 7 | 6.26 to 7.55 | 6.38 to 7.58 | 6.32 to 7.73 | trim |
-| calibration (steps), 3 samples | ≤ 1 | 0.04 to 0.70 | 0.05 to 0.14 | 0.07 to 0.38 | calibrate, 135 to 165 s a sample |
-| bias_startup (ns), 1 µs and 100 µs ramps | ≤ 2000 | 358 | 1003 | 103 | startup, 6 s |
-| trim_reference_stability (deg) | ≥ 60 | 87.5 | 87.1 | 87.8 | trim_ref_ac, 5 to 7 s |
-| converter_codes_tt, converter_codes | ≥ 16 | 16 | 16 | 16 | converter, 2180 to 2350 s |
-| converter_monotonic_tt, converter_monotonic | ≤ 0 | 1, missed | 2, missed | 1, missed | converter |
-| power (mW) | ≤ 40 at tt | 31.9 | | | converter |
-| yield, sndr, model_agreement | | not built | | | model, agreement |
-| logic_bench, logic_reset, flow rows | | not built | | | logic, flow |
+| chain_gain (dB) | ≥ 26 | 30.51 | 32.43 | 28.46 | 2.46 dB at ff_hot |
+| chain_bandwidth (MHz) | ≥ 500 | 902 | 732 | 1082 | 232 MHz at ss_cold |
+| chain_peaking (dB) | ≤ 1 | 0 | 0 | 0 | 1 dB |
+| resolve_time (ns) | ≤ 0.9 (stretch 0.55) | 0.341 | 0.495 | 0.270 | 0.405 ns at ss_cold (stretch met by 0.055 ns) |
+| trim_step (mV) | 2 to 3 | 2.49 to 2.51 | 2.32 to 2.35 | 2.77 to 2.79 | 0.21 mV at ff_hot |
+| trim_range (sigma) | ≥ 4 | 5.36 to 7.00 | 5.27 to 6.74 | 5.70 to 7.61 | 1.27 sigma at ss_cold |
+| pre-trim offset sigma (mV, datasheet) | plan ≤ 7 | 5.83 to 7.58 | 6.01 to 7.63 | 5.85 to 7.76 | |
+| calibration (steps), 3 samples | ≤ 1 | 0.18 to 0.46 | 0.17 to 0.38 | 0.10 to 0.41 | 0.54 step at tt |
+| bias_startup (ns), 1 µs and 100 µs ramps | ≤ 2000 | 363 | 1013 | 108 | 988 ns at ss_cold |
+| trim_reference_stability (deg) | ≥ 60 | 87.6 | 87.2 | 87.9 | 27.2° at ss_cold |
+| converter_codes_tt, converter_codes | ≥ 16 | 16 | 16 | 16 | met |
+| converter_monotonic_tt, converter_monotonic | ≤ 0 | 0 | 0 | 0 | met |
+| power (mW) | ≤ 40 at tt | 31.9 | | | 8.1 mW |
+| yield, sndr, model_agreement | | not built | | | |
+| logic_bench, logic_reset, flow rows | | not built | | | |
 
 The design review's tests are the project's own rows in signoff/levcal4.toml.
 
-| Project row | Limit | tt | ss_cold | ff_hot | Bench, run time a corner |
+| Project row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| converter_hops, codes read wrong | 0 | 0 | 0 | 0 | converter_hops, 880 to 915 s |
-| input_bandwidth (GHz), INP at 1.05, 1.25, 1.45 V | ≥ 2 | 55.5 to 56.9 | 53.0 to 54.5 | 58.1 to 59.9 | input_ac, 130 to 255 s |
-| dda_linear_range, comparators 1 and 15 | ≥ 0.8 | 0.835 to 0.841 | 0.806 to 0.808 | 0.854 to 0.858 | dda_range, 6 to 9 s |
-| trim_ref_saturation (mV) | ≥ 50 | 142 | 112 | 87 | trim_ref_op, 1 s |
-| trim_map_target (mV) | 30 to 45 | 39.1 | | | trim_map, 218 s |
-| trim_map_others (mV) | ≤ 1.25 | 0.005 | | | trim_map |
-| latch_clock_skew (ps) | ≤ 5 | 0.90 | 0.90 | 0.95 | clock_tree, 130 to 140 s |
+| converter_hops, codes read wrong | 0 | 0 | 0 | 0 | converter |
+| latch_decisions, against the chain output (comparators 1, 8, 12 to 15) | 0 | 0 of 744 | 0 of 743 | 0 of 744 | converter |
+| latch_memory (mV), comparator 12 | ≤ 0.625 | 0.10 | 0.30 | 0.10 | memory |
+| input_bandwidth (GHz), INP at 1.05, 1.25, 1.45 V | ≥ 2 | 55.5 to 56.9 | 53.0 to 54.5 | 58.1 to 59.9 | input_ac |
+| dda_linear_range, comparators 1 and 15 | ≥ 0.8 | 0.835 to 0.840 | 0.806 to 0.808 | 0.854 to 0.858 | dda_range |
+| trim_ref_saturation (mV) | ≥ 50 | 142 | 112 | 87 | trim_ref_op |
+| trim_map_target (mV) | 30 to 45 | 39.1 | | | trim_map |
+| trim_map_others (mV) | ≤ 1.25 | 0.006 | | | trim_map |
+| latch_clock_skew (ps) | ≤ 5 | 0.90 | 0.90 | 0.95 | clock_tree |
 | therm_hold_window (ps) | ≥ 100 | 343 | 534 | 263 | clock_tree |
-| reference_settle_cal (ns) | ≤ 80 | 0.44 | 0.68 | 0.30 | cal_settle, 40 to 44 s |
+| reference_settle_cal (ns) | ≤ 80 | 0.44 | 0.68 | 0.30 | cal_settle |
 | reference_settle_done (ns) | ≤ 80 | 1.21 | 4.35 | 0.70 | cal_settle |
 
-The whole signoff run took 2539 s on eight cores, most of it in the three converter runs. It ended SIGNOFF FAIL, because converter_monotonic_tt missed at tt and was not yet on the open list. With that row added to `signoff/pending`, the CI run of `.ci/run` on a fresh clone of this version gave the same figures and ended SIGNOFF OPEN in 2778 s. doc/failures/converter.md says what is known of the fault. What is not met or not built yet is listed in `signoff/pending`, which CI prints. The calibrate bench runs its own ngspice decks with a plain init (one thread) instead of the HSPICE-compatibility init that signoff passes to command benches, because under that init every point of its threshold sweeps needed gmin stepping. Its mismatch draws therefore differ from those of a deck that signoff runs with the same seed.
+The calibrate bench calibrates comparator 1 of three mismatch samples a corner through levcal4_cal and then measures its threshold in normal operation. The trim DAC's centring unit shifts the threshold by half a step while CAL is high, so the residuals now fall on both sides of zero.
 
+| Corner | Codes | Residual (mV) | Residual (steps) |
+|---|---|---|---|
+| tt | 11, 17, 13 | -0.77, -1.18, +0.50 | 0.33, 0.46, 0.18 |
+| ss_cold | 11, 17, 13 | +0.38, -0.93, +0.50 | 0.17, 0.38, 0.19 |
+| ff_hot | 12, 17, 13 | +0.29, -1.13, +0.30 | 0.11, 0.41, 0.10 |
+
+### Run time
+
+The CI run took 40.8 minutes on eight cores and 9,340 CPU-seconds in all (user and system time of `.ci/run`, measured with `/usr/bin/time`), of which 2,404 s of wall time were the sign-off's simulations. The table gives each bench's wall time a run in that CI run. signoff ran up to eight single-threaded runs at once on eight cores, and the trim bench runs two ngspice workers of its own, so early runs shared the cores and their wall time is an upper bound on their CPU. The calibrate bench prints its own CPU.
+
+| Bench | Runs | Time a run (s) | Sum (s) |
+|---|---|---|---|
+| converter (ramp, code hops, latch decisions, power) | 3 | 1940 to 2162 | 6165 |
+| calibrate | 9 | 132 to 144 CPU (140 to 217 wall) | 1255 CPU |
+| trim (40 seeds, two workers) | 3 | 196 to 242 | 660 |
+| memory | 3 | 131 to 134 | 397 |
+| clock_tree | 3 | 57 to 65 | 186 |
+| cal_settle | 3 | 47 to 49 | 145 |
+| input_ac | 3 | 14 to 34 | 65 |
+| resolve | 3 | 17 to 20 | 56 |
+| trim_map | 1 | 40 | 40 |
+| dda_range, startup, trim_ref_ac, chain_ac, trim_ref_op | 15 | 0 to 11 | 71 |
+
+The runs that exist take 9,340 CPU-seconds against the 8,500 s planned for them and the 12,600 s budget of the whole sign-off, so the model, agreement, logic, flow, layout and faults now have 3,260 s left. The converter's three runs are two thirds of it. We measured where the converter deck's time goes (doc/convergence.md): KLU cut it by 2.7 times at equal waveforms, trtol=1 is the cheapest setting that gets the latch decisions right (a 10 ps largest step costs 1.37 times as much), and the code hops ride on the ramp's transient in place of an 880 s deck of their own. The input AC and trim-map benches now run on the comparator array instead of the whole macro (65 s and 40 s in place of about 585 s and 218 s), and the clock tree bench runs on KLU (half its former CPU). The remaining overrun is listed in `signoff/pending` as cpu_budget.
+
+What is not met or not built yet is listed in `signoff/pending`, which CI prints. The run ended SIGNOFF OPEN, with every row of the list above met and only the rows of parts not built yet open.
 
 ## Tools
 

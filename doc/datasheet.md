@@ -50,4 +50,4 @@ The input must be idle, at the termination's common mode, while CAL is high. The
 
 ![Converter transfer on the full-scale ramp](converter_ramp.png)
 
-The plot is written by `doc/plots.py` from the converter bench's waveforms.
+The plot is written by `doc/plots.py` from the waveforms of the converter bench at tt in the CI run of `signoff run signoff/levcal4.toml` of 2026-12-21 (schematic netlists, every trim code at 16).
