@@ -10,7 +10,7 @@ levcal4 is a self-calibrating 4-bit, 500 MS/s flash ADC hard macro on SKY130 for
  ┌──────────────────────── comparator k, k = 1..15 ──────────────────────────┐
  │ TAPP = T(k), TAPN = T(16-k) ─► cal_switch ─► reference gates             │
  │ DDA ─► preamp ─► preamp ─► preamp ─► StrongARM ─► SR latch ─► Qk         │
- │          ▲ trim_dac, TRIM[5k-1:5k-5]                                     │
+ │          ▲ trim_dac, TRIM[5k-1:5k-5], half-step centring unit on CAL     │
  └───────────────────────────────────────────────────────────────────────────┘
  bias (constant gm) ─► NBIAS, preamplifier tails
  trim_ref ((VRT-VRB)/R_T) ─► NREF, DDA tails and trim DAC units
@@ -21,7 +21,7 @@ levcal4 is a self-calibrating 4-bit, 500 MS/s flash ADC hard macro on SKY130 for
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` on a fresh clone of this version (the whole `signoff run signoff/levcal4.toml`, 2026-12-21), on the schematic netlists with junction areas and estimated wire loads. No layout is drawn yet, so rows that the specification holds after extraction are met on the schematic only. A range is the spread over comparators, samples or ramps at that corner, and the margin is taken at the worst corner. Every bench whose figure rests on a latch decision runs at a time step shown to converge against a finer run on the same netlist (doc/convergence.md, `make convergence`).
+Every figure below comes from the CI run of `.ci/run` on a fresh clone of commit b4c493d (the whole `signoff run signoff/levcal4.toml`, 2026-12-21), whose circuits, benches and configuration this version keeps unchanged (later commits touched documents and the open list only), on the schematic netlists with junction areas and estimated wire loads. No layout is drawn yet, so rows that the specification holds after extraction are met on the schematic only. A range is the spread over comparators, samples or ramps at that corner, and the margin is taken at the worst corner. Every bench whose figure rests on a latch decision runs at a time step shown to converge against a finer run on the same netlist (doc/convergence.md, `make convergence`).
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst margin |
 |---|---|---|---|---|---|
@@ -47,7 +47,7 @@ The design review's tests are the project's own rows in signoff/levcal4.toml.
 |---|---|---|---|---|---|
 | converter_hops, codes read wrong | 0 | 0 | 0 | 0 | converter |
 | latch_decisions, against the chain output (comparators 1, 8, 12 to 15) | 0 | 0 of 744 | 0 of 743 | 0 of 744 | converter |
-| latch_memory (mV), comparator 12 | ≤ 0.625 | 0.10 | 0.30 | 0.10 | memory |
+| latch_memory (mV), comparator 12 after a run of 0s, a run of 1s and one decision of 1 | ≤ 0.625 | 0.10 | 0.30 | 0.10 | memory |
 | input_bandwidth (GHz), INP at 1.05, 1.25, 1.45 V | ≥ 2 | 55.5 to 56.9 | 53.0 to 54.5 | 58.1 to 59.9 | input_ac |
 | dda_linear_range, comparators 1 and 15 | ≥ 0.8 | 0.835 to 0.840 | 0.806 to 0.808 | 0.854 to 0.858 | dda_range |
 | trim_ref_saturation (mV) | ≥ 50 | 142 | 112 | 87 | trim_ref_op |
