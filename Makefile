@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/levcal4.toml
 BUILD := build
 
-.PHONY: setup rtl converter plots test check pending convergence clean
+.PHONY: setup rtl converter plots test check pending convergence crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
@@ -63,6 +63,16 @@ convergence: $(patsubst %,build/convergence/%.sp,$(filter-out $(COMMAND_CONVERGE
 	for bench in $(CONVERGENCE); do \
 		$(SIGNOFF) sim -j $(JOBS) runs/convergence.toml $$bench --corner $(CORNERS) --out $(BUILD)/signoff/convergence.$$bench.$(subst $(comma),_,$(CORNERS)) || exit 1; \
 	done
+
+# Corner crossings, outside CI: each block's shortest bench once at the
+# crossings of runs/crossings.toml. doc/crossings.md records the results.
+CROSSINGS ?= input_ac startup trim_ref_ac trim_ref_op dda_range chain_ac resolve memory trim cal_settle clock_tree calibrate
+CROSSING_CORNERS ?= ff_hot_1v62,ss_cold_rc_low,ff_hot_rc_high
+SAMPLES_calibrate := --samples 1
+CPU_TIME := /usr/bin/time -f "cpu_s = %U user + %S system, every corner together"
+
+crossings:
+	$(foreach bench,$(CROSSINGS),$(CPU_TIME) $(SIGNOFF) sim -j $(JOBS) $(SAMPLES_$(bench)) runs/crossings.toml $(bench) --corner $(CROSSING_CORNERS) --out $(BUILD)/signoff/cx_$(bench).$(subst $(comma),_,$(CROSSING_CORNERS)) || exit 1;)
 
 clean:
 	rm -rf $(BUILD)

@@ -37,9 +37,18 @@ set num_threads=1
 * termination couples INP and INN. Values cross plots as variables.
 * Points: pins at 1.45/1.05, 1.075/1.425, 1.425/1.075 and 1.05/1.45 V.
 
-* top
+* source scale
+* The termination follows the resistor corner, so fixed source levels would put the
+* pins up to 40 mV beyond full scale at res high. The sources are scaled to the pins.
 alter Vinp dc = 1.650
 alter Vinn dc = 0.850
+op
+let t = 0.8 / (v(inp) - v(inn))
+set scale = "$&t"
+
+* top
+alter Vinp dc = 1.25 + 0.2 * $scale
+alter Vinn dc = 1.25 - 0.2 * $scale
 alter @Vinp[acmag] = 1
 alter @Vinn[acmag] = 0
 ac lin 1 1e6 1e6
@@ -69,8 +78,8 @@ let t = ($a1 * p2 - a2 * $p1) / det
 set gb15_top = "$&t"
 
 * low1
-alter Vinp dc = 0.900
-alter Vinn dc = 1.600
+alter Vinp dc = 1.25 - 0.175 * $scale
+alter Vinn dc = 1.25 + 0.175 * $scale
 alter @Vinp[acmag] = 1
 alter @Vinn[acmag] = 0
 ac lin 1 1e6 1e6
@@ -100,8 +109,8 @@ let t = ($a1 * p2 - a2 * $p1) / det
 set gb15_low1 = "$&t"
 
 * high15
-alter Vinp dc = 1.600
-alter Vinn dc = 0.900
+alter Vinp dc = 1.25 + 0.175 * $scale
+alter Vinn dc = 1.25 - 0.175 * $scale
 alter @Vinp[acmag] = 1
 alter @Vinn[acmag] = 0
 ac lin 1 1e6 1e6
@@ -131,8 +140,8 @@ let t = ($a1 * p2 - a2 * $p1) / det
 set gb15_high15 = "$&t"
 
 * bottom
-alter Vinp dc = 0.850
-alter Vinn dc = 1.650
+alter Vinp dc = 1.25 - 0.2 * $scale
+alter Vinn dc = 1.25 + 0.2 * $scale
 alter @Vinp[acmag] = 1
 alter @Vinn[acmag] = 0
 ac lin 1 1e6 1e6
