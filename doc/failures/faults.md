@@ -1,0 +1,30 @@
+# Planted circuit faults
+
+Two slips are planted by `signoff run` as [[fault]] entries in signoff/levcal4.toml. Each is a patch in tests/faults/ that applies with `patch -p1` to the committed tree, and each was shown to fail its row before the entry was added. We applied the patch to a copy of the tree (`git archive HEAD | tar -x -C /tmp/cx_fault_NAME`, then `patch -p1`) and ran the row's bench there at the row's corners, against the same command on the clean tree.
+
+| Fault | Slip | Row | Clean | Planted | CPU a run |
+|---|---|---|---|---|---|
+| trim_dac_upper_bits_swapped | trim DAC bits 3 and 4 carry 16 and 8 units instead of 8 and 16 | trim_map_target, 30 to 45 mV at tt | 39.08 mV | 59.30 mV | 44 s clean, 45 s planted |
+| dda_short_degeneration | DDA pair A degeneration resistor drawn l=2.1 instead of l=21 | dda_linear_range, at least 0.8 at every corner | 0.835, 0.820, 0.845 | 0.047, 0.014, 0.105 | 33 s clean, 34 s planted (three corners) |
+
+## Trim DAC upper bits swapped
+
+The two most significant unit sources trade their multipliers, which is the kind of slip that a copied line invites. Going from code 16 to code 31 switches bits 0 to 3, so the threshold moves by 1+2+4+16 = 23 steps instead of 15. The trim_map bench read 59.30 mV against 39.08 mV on the clean tree, which is 23/15 of it within 1.2%, and the row's 45 mV ceiling fails. The other thresholds moved by 0.0055 mV, as on the clean tree. The code-to-threshold map that the model and the search rely on ((c-15.5) steps) is broken by the slip, so this fault moves a figure that the model takes.
+
+Commands, clean and planted (at tt, the row's only corner):
+
+```
+signoff sim signoff/levcal4.toml trim_map --corner tt --out build/signoff/cx_fault_clean_trim_map
+cd /tmp/cx_fault_trim_dac_upper_bits_swapped && signoff sim signoff/levcal4.toml trim_map --corner tt --out build/signoff/cx_fault_trim_map
+```
+
+## DDA degeneration resistor a tenth of its length
+
+Pair A's source resistor loses a digit (l=2.1 instead of 21), while its partner in pair B stays right. Pair A then steers its whole tail current well before 375 mV. The gain ratios of pair A fell to 0.047 and 0.065 at tt, 0.014 and 0.031 at ss_cold and 0.105 and 0.125 at ff_hot (comparators 15 and 1), while pair B stayed between 0.83 and 0.86. The clean tree gave 0.835 to 0.840, 0.820 to 0.822 and 0.845 to 0.849 at the same corners.
+
+```
+signoff sim -j 3 signoff/levcal4.toml dda_range --corner tt,ss_cold,ff_hot --out build/signoff/cx_dda_range.signoff
+cd /tmp/cx_fault_dda_short_degeneration && signoff sim -j 3 signoff/levcal4.toml dda_range --corner tt,ss_cold,ff_hot --out build/signoff/cx_fault_dda_range
+```
+
+In the sign-off run the two faults rerun trim_map once and dda_range three times, about 80 CPU-s together. We did not run `signoff run --only faults`.
