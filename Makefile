@@ -66,13 +66,14 @@ convergence: $(patsubst %,build/convergence/%.sp,$(filter-out $(COMMAND_CONVERGE
 
 # Corner crossings, outside CI: each block's shortest bench once at the
 # crossings of runs/crossings.toml. doc/crossings.md records the results.
+# A missed row does not stop the benches after it, but fails the target.
 CROSSINGS ?= input_ac startup trim_ref_ac trim_ref_op dda_range chain_ac resolve memory trim cal_settle clock_tree calibrate
 CROSSING_CORNERS ?= ff_hot_1v62,ss_cold_rc_low,ff_hot_rc_high
 SAMPLES_calibrate := --samples 1
 CPU_TIME := /usr/bin/time -f "cpu_s = %U user + %S system, every corner together"
 
 crossings:
-	$(foreach bench,$(CROSSINGS),$(CPU_TIME) $(SIGNOFF) sim -j $(JOBS) $(SAMPLES_$(bench)) runs/crossings.toml $(bench) --corner $(CROSSING_CORNERS) --out $(BUILD)/signoff/cx_$(bench).$(subst $(comma),_,$(CROSSING_CORNERS)) || exit 1;)
+	status=0; $(foreach bench,$(CROSSINGS),$(CPU_TIME) $(SIGNOFF) sim -j $(JOBS) $(SAMPLES_$(bench)) runs/crossings.toml $(bench) --corner $(CROSSING_CORNERS) --out $(BUILD)/signoff/cx_$(bench).$(subst $(comma),_,$(CROSSING_CORNERS)) || status=1;) exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -133,6 +133,16 @@ Cout out 0 5f $ wire estimate to the encoder
 .control
 save v(ckl) v(out) v(inp) v(inn) v(inp_src) v(inn_src)
 
+* source centre
+* The termination follows the resistor corner, so an open-circuit centre of
+* 400 mV can leave the pins 10 to 20 mV off threshold 12, outside the coarse
+* staircase. The centre is set from the source-to-pin ratio at the operating point.
+op
+let ratio = (v(inp) - v(inn)) / (v(inp_src) - v(inn_src))
+let centre_open = 0.1 / ratio
+alterparam centre = $&centre_open
+reset
+
 * coarse rising staircase, 1 mV a cycle
 * The fine staircase is centred half a coarse step below the first 1, and its
 * step is scaled by the source-to-pin divider so that it is 0.1 mV at the pins.
