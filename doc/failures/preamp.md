@@ -16,6 +16,6 @@ The stage-one pair became 6/0.5 and the stage-two pair 4/0.5, with 2.85 µm wide
 
 At this crossing the memory bench reads comparator 12's threshold 1.0 mV higher right after one decision on a level 22 mV above it than after a run of 0s (201.25 against 200.25 mV), against the 0.625 mV limit of latch_memory (`make crossings CROSSINGS=memory JOBS=1`). A copy of the same deck at `tran 5p` gave the same three thresholds, so the figure has converged.
 
-The latch is not what remembers. In a copy of the deck with the DDA and third-preamplifier outputs saved, the DDA output at each latch edge was the same within 3 µV whether the cycle before sat at the far level or one step lower. The third preamplifier's output at the edge was about 40 mV lower after the far level (-48.0 against -7.8 mV at 200.0 mV in), and still rising by 18 mV in the last 100 ps. At the far level the chain is driven to +727 mV at its output, and it has not come back from that swing when the latch fires about 1.4 ns after the input moves. With a chain gain of about 35 the 40 mV is 1.1 mV at the input, as the thresholds show. The crossing combines the slowest preamplifier time constants (res_high_po loads and high capacitance) with the fast clock buffers of ff at 1.98 V, which fire the latch earliest. At ss_cold the chain is slower still but the latch fires later, and the spread there is 0.3 mV.
+The latch is not what remembers. In a copy of the deck with the DDA and third-preamplifier outputs saved, the DDA output at each latch edge was the same within 3 µV whether the cycle before sat at the far level or one step lower. The third preamplifier's output at the edge was about 40 mV lower after the far level (-48.0 against -7.8 mV at 200.0 mV in), and still rising by 18 mV in the last 100 ps. At the far level the chain is driven to +727 mV at its output, and it has not come back from that swing when the latch fires about 1.4 ns after the input moves. With a chain gain of about 35 the 40 mV is 1.1 mV at the input, as the thresholds show. The crossing combines a slow chain (res_high_po loads at res high, with the constant-gm tails at their lowest current, 106 µA a preamplifier in trim_ref_op, and 861 MHz in chain_ac) with the fast clock buffers of ff at 1.98 V, which fire the latch soonest after the input moves. At ss_cold the chain is slower still (732 MHz) but the latch fires later, and the spread there is 0.3 mV. At ff_hot, with res low, the chain reaches 1082 MHz and the spread is 0.
 
 This is not mended. A fix belongs in the preamplifiers' large-signal recovery (an output clamp or more current in stage 3), and it must then hold chain_gain, chain_bandwidth, resolve_time, the trim step and power at every corner. The same recovery error reaches the converter whenever an input moves far between samples, so the model will need it beside the latch memory.
