@@ -69,7 +69,8 @@ convergence: $(patsubst %,build/convergence/%.sp,$(filter-out $(COMMAND_CONVERGE
 # A missed row does not stop the benches after it, but fails the target.
 CROSSINGS ?= input_ac startup trim_ref_ac trim_ref_op dda_range chain_ac resolve memory trim cal_settle clock_tree calibrate
 CROSSING_CORNERS ?= ff_hot_1v62,ss_cold_rc_low,ff_hot_rc_high
-SAMPLES_calibrate := --samples 1
+# signoff sim takes no fewer than two samples, so calibrate runs two.
+SAMPLES_calibrate := --samples 2
 CPU_TIME := /usr/bin/time -f "cpu_s = %U user + %S system, every corner together"
 
 crossings:

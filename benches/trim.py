@@ -11,7 +11,7 @@ from pathlib import Path
 COMPARATORS = (1, 8, 15)
 CODES = (15, 16, 17, 0, 31)
 SEEDS = range(1, 41)
-WINDOW_MV = 64
+WINDOW_MV = 96
 NOMINAL_STEP_MV = 2.5
 SEGMENT_NS = 1000
 SETTLE_NS = 100
@@ -89,7 +89,7 @@ def deck(header, netlist, root, vdd_level):
     """One input and termination per comparator, and a slow ramp of the input for each trim code.
 
     A transient carries the circuit from one code to the next, so the operating point is
-    solved once a sample. The ramp takes 0.1 mV/ns, slow against the chain's settling.
+    solved once a sample. The ramp takes about 0.2 mV/ns, slow against the chain's settling.
     """
     ramp = ["0 0"]
     bits = {b: ["0 0"] for b in range(5)}

@@ -35,3 +35,13 @@ With CAL low the trim bench should see no change. `signoff sim signoff/levcal4.t
 | 15 | 2.511 | 5.36 | 7.58 |
 
 The step is where it was (2.48 to 2.50 mV before). The offset sigma and the range in sigmas moved by up to 7%, while their product, the half-range, stays at 40.6 to 40.9 mV. The unit adds no differential current with CAL low, so the most likely cause is that the added devices change the mismatch that each of the 40 seeds draws. We have not rerun the old DAC to confirm it. trim_ref_ac at tt gave a phase margin of 87.6° (87.5° before), and startup at tt settled in 362.5 ns (358 ns before), with 32 units a comparator on NREF.
+
+## Code 0 outside the ramp at ss, 1.62 V, -40 °C, res low
+
+At this crossing `make crossings CROSSINGS=trim JOBS=1` stopped on seed 1 with "comparator 1, code 0: chain output does not cross zero in the sweep". The ramp for code 0 ran from -408 to -293 mV at comparator 1's gates, and the chain was already positive at -408 mV. The sources are set in open circuit for a nominal termination, and with low resistors the pins sit about 4% short of that, which moved comparator 1's ramps up by about 15 mV. The step between codes 15 and 17 of that seed was 3.2 mV, so code 0 fell below the ramp.
+
+The ramp now spans ±96 mV around each code's nominal crossing. At the sign-off corners `signoff sim -j 1 signoff/levcal4.toml trim --corner tt,ss_cold,ff_hot --out build/signoff/cx_trim.signoff` (956 CPU-s for the three) gave 2.487 to 2.513, 2.324 to 2.345 and 2.767 to 2.787 mV of step and 5.36 to 7.00, 5.28 to 6.75 and 5.70 to 7.61 sigma of range at tt, ss_cold and ff_hot, the figures of the CI run with the ±64 mV ramp within 0.01 mV and 0.01 sigma. At ss_cold_rc_low the mean step then came out 2.57 to 2.58 mV.
+
+## Step above 3 mV at ff, 1.62 V, 85 °C, res low
+
+The same make command gave 3.204 to 3.234 mV of step at this crossing, against the 3 mV ceiling. The DAC unit current matches ff_hot, and the gain in front of the DAC is lower at the low supply (see the corner crossings record). Not mended yet.

@@ -1,0 +1,101 @@
+# Corner crossings
+
+The sign-off corners hold process, supply, temperature and the passives together: tt, ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, resistors and capacitors low). The ranges of the specification also allow corners in between, where one effect no longer covers another. We ran each block's shortest testbench once at those crossings, outside CI, from the configuration runs/crossings.toml. It includes the locked specification table, repeats the project's benches and rows from signoff/levcal4.toml, and adds five corners of its own.
+
+| Corner | Process | VDD (V) | Temperature (°C) | Resistors and capacitors | What it crosses |
+|---|---|---|---|---|---|
+| ff_hot_1v62 | ff | 1.62 | 85 | low | fast and hot at the low supply |
+| ss_cold_rc_low | ss | 1.62 | -40 | low | slow transistors against fast passives |
+| ff_hot_rc_high | ff | 1.98 | 85 | high | fast transistors against slow passives |
+| sf | sf | 1.8 | 25 | typical | skewed process, latch, clock tree and encoder only |
+| fs | fs | 1.8 | 25 | typical | skewed process, latch, clock tree and encoder only |
+
+At ff_hot_1v62 the resistors are low. The preamplifier tails come from a constant-gm bias, so their drop scales as 1/(µR), and low resistors leave the least headroom at 1.62 V. The chain gain is also lowest with low resistors (28.5 dB at ff_hot against 31.1 dB at ff_hot_rc_high). This is the case that the design review worked through for the DDA and the first preamplifier.
+
+## Running
+
+```
+make crossings JOBS=1
+make crossings CROSSINGS="resolve memory clock_tree converter" CROSSING_CORNERS=sf,fs JOBS=2
+```
+
+The first line runs the benches of every block at the three crossings of supply and passives, one bench after the other, each into build/signoff/cx_BENCH.CORNERS. `make crossings` prints the CPU time of each bench over its corners (user and system time of `signoff sim` and its ngspice runs). A missed row does not stop the benches after it, but the target then fails. signoff sim takes at least two mismatch samples, so the calibrate bench runs two samples a corner where one would do.
+
+The figures below came from these runs of the committed benches, in pieces so that at most three ngspice runs went at once.
+
+| Bench | Corners | Command |
+|---|---|---|
+| startup, trim_ref_ac, trim_ref_op, chain_ac | the three crossings | `make crossings CROSSINGS="startup trim_ref_ac trim_ref_op chain_ac" JOBS=1` |
+| resolve, input_ac | the three crossings | `make crossings CROSSINGS="resolve input_ac" JOBS=1` |
+| dda_range | the three crossings | `make crossings CROSSINGS=dda_range JOBS=3` |
+| memory | the three crossings | `make crossings CROSSINGS="memory cal_settle clock_tree calibrate" JOBS=1`, which stopped after the memory miss |
+| cal_settle, clock_tree | the three crossings | `make crossings CROSSINGS="cal_settle clock_tree calibrate" JOBS=1` |
+| calibrate | the three crossings | `make crossings CROSSINGS=calibrate JOBS=2` |
+| trim | the three crossings | `make crossings CROSSINGS=trim JOBS=1` |
+| converter | ff_hot_1v62 | `make crossings CROSSINGS=converter CROSSING_CORNERS=ff_hot_1v62 JOBS=1` |
+| resolve, clock_tree | sf, fs | `make crossings CROSSINGS="resolve memory clock_tree" CROSSING_CORNERS=sf,fs JOBS=1` |
+| memory | sf, fs | `make crossings CROSSINGS=memory CROSSING_CORNERS=sf,fs JOBS=1` |
+| converter | sf, fs | `make crossings CROSSINGS=converter CROSSING_CORNERS=sf,fs JOBS=2` |
+
+## Results
+
+CPU is the sum over the corners that the run held. The runs shared the eight cores with other work, at most three of ours at a time.
+
+| Block | Bench | Row and limit | ff_hot_1v62 | ss_cold_rc_low | ff_hot_rc_high | sf | fs | Result | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| termination and input line | input_ac | input_bandwidth ≥ 2 GHz | 56.8 to 57.9 | 52.7 to 54.5 | 58.6 to 59.8 | | | met | 67 |
+| bias | startup | bias_startup ≤ 2000 ns | 242.5 | 812.5 | 222.5 | | | met | 21 |
+| trim reference | trim_ref_ac | trim_reference_stability ≥ 60° | 88.1 | 87.6 | 87.4 | | | met | 24 |
+| trim reference | trim_ref_op | trim_ref_saturation ≥ 50 mV | 106.8 | 92.6 | 149.5 | | | met | 4 |
+| DDA | dda_range | dda_linear_range ≥ 0.8 | 0.814 to 0.835 | 0.826 to 0.838 | 0.821 to 0.836 | | | met after the bench's mend | 27 |
+| preamplifiers | chain_ac | chain_gain ≥ 26 dB | 26.31 | 30.19 | 31.09 | | | met, 0.31 dB to spare | 6 |
+| | | chain_bandwidth ≥ 500 MHz | 966 | 978 | 861 | | | met | |
+| | | chain_peaking ≤ 1 dB | 0 | 0 | 0 | | | met | |
+| latch | resolve | resolve_time ≤ 0.9 ns (stretch 0.55) | 0.350 | 0.496 | 0.269 | 0.351 | 0.339 | met, stretch met | 38 and 25 |
+| latch | memory | latch_memory ≤ 0.625 mV | 0.1 | 0 | 1.0 | 0.1 | 0 | missed at ff_hot_rc_high | 408 and 267 |
+| trim DAC | trim | trim_step 2 to 3 mV | 3.20 to 3.23 | 2.57 to 2.58 | 2.32 to 2.35 | | | missed at ff_hot_1v62 | 872 |
+| | | trim_range ≥ 4 sigma | 6.60 to 8.80 | 5.68 to 7.38 | 4.93 to 6.49 | | | met | |
+| calibration switch | cal_settle | reference_settle_cal ≤ 80 ns | stopped | 0.51 | 0.38 | | | stopped at ff_hot_1v62 | 132 |
+| | | reference_settle_done ≤ 80 ns | stopped | 3.60 | 0.98 | | | | |
+| clock tree | clock_tree | latch_clock_skew ≤ 5 ps | 0.924 | 0.902 | 0.954 | 0.911 | 0.905 | met | 191 and 139 |
+| | | therm_hold_window ≥ 100 ps | 352.7 | 534.0 | 263.2 | 329.3 | 360.8 | met | |
+| encoder | converter | converter_codes 16, converter_monotonic 0 | 16, 0 | | | 16, 0 | 16, 0 | met | 2059 and 4621 |
+| | | converter_hops 0, latch_decisions 0 | 0, 0 of 744 | | | 0, 0 of 744 | 0, 0 of 744 | met | |
+| calibration | calibrate | calibration ≤ 1 step, samples 1 and 2 | 0.40, 0.13 | 0.48, 0.26 | 0.04, 0.31 | | | met | 850 |
+
+A range is the spread over the points, comparators or ramps that the bench prints at that corner. The startup figure is that of the 1 µs supply ramp. The 100 µs ramp settled at once (0 ns) at every crossing, with the tail currents at 107 to 150 µA (preamplifier copy) and 64 to 96 µA (DDA copy). The converter's power came out 35.09 mW at ff_hot_1v62, 31.45 mW at sf and 32.37 mW at fs, where the power row does not apply. The calibrate bench ended at codes 12 and 17 (ff_hot_1v62), 11 and 17 (ss_cold_rc_low) and 11 and 18 (ff_hot_rc_high), with residuals between -1.21 and +0.73 mV.
+
+The trim DAC is judged by the trim bench, not by trim_map. Only the trim bench draws the 40 mismatch samples that give the pre-trim offset sigma, and trim_range is the range in units of that sigma at the same corner. trim_map runs one comparator array without mismatch and reads the move of threshold 15 for a code change, which checks the TRIM mapping rather than the step and range.
+
+The encoder has no testbench of its own that decodes. The clock tree bench instantiates it but only times its first rank, so the converter is its shortest bench. The encoder's cells and wire loads hold no resistor or capacitor of the kit (its wire loads are plain capacitors), so ss_cold_rc_low and ff_hot_rc_high are the same corners for it as ss_cold and ff_hot, and the clock tree bench bears this out (the same skew and hold window within 0.01 ps). It was therefore run at sf, fs and ff_hot_1v62.
+
+## Misses and stops
+
+### latch_memory at ff_hot_rc_high
+
+Comparator 12's threshold right after one decision on a level 22 mV above it came out 1.0 mV higher than after a run of 0s (201.25 against 200.25 mV), against the 0.625 mV limit. A copy of the deck at half the time step gave the same thresholds. The DDA output at the latch edge is the same in both cases, while the third preamplifier's output is still about 40 mV low after the large swing, so the preamplifier chain has not recovered from overload when the latch fires. The preamplifier failure notes give the runs. This is not mended, because a change to the preamplifiers' recovery would have to be taken through the chain, resolve, trim, calibrate and converter rows at every corner again. It also concerns the converter's input history at 500 MS/s, so the model needs it.
+
+### trim_step at ff_hot_1v62
+
+The trim step came out 3.20 to 3.23 mV for comparators 1, 8 and 15, against the 3 mV ceiling, while the range held 6.6 sigma and more. At ff_hot, at the same process and temperature with 1.98 V, it is 2.77 to 2.79 mV. The DAC unit current is the same at both (1.64 against 1.66 µA in trim_ref_op), so the step rises because the gain in front of the DAC falls. The preamplifier tail current drops from 166 to 147 µA with the supply, as the bias failure notes describe for NBIAS, and the chain gain falls from 28.5 to 26.3 dB. The step is the unit current over that gain, and it rises by 16%.
+
+This is not mended. The step now spans 2.32 mV (ss_cold and ff_hot_rc_high) to 3.23 mV over the corners and crossings, a ratio of 1.39 inside the row's 1.5, so a smaller unit would only trade this miss for margins of about 0.1 mV at both ends. A lasting fix makes the unit current follow gm1 over the supply (for instance a unit mirrored from the preamplifier bias rather than from NREF), and it must then hold trim_step, trim_range, trim_map and calibration at every corner again.
+
+### cal_settle at ff_hot_1v62
+
+The transient stopped at 131 ns with "Timestep too small" on the branch of the bench's TRIM low source, during the CAL-high phase. The calibration switch and this bench are being rebuilt, and both crossings' reference settling will be rerun on the new switch. The two other crossings settled within 3.6 ns against 80 ns.
+
+## Bench mends
+
+Three benches assumed a nominal termination. Each drove the pins from 50 Ω sources at fixed open-circuit levels, while the termination is res_generic_po and moves with the resistor corner, so the pins sat up to 40 mV from where the bench meant them.
+
+- dda_range measured at 394 mV instead of 375 mV at ff_hot_rc_high and read 0.794, a false miss. It now scales its sources from an operating point so that the pins sit at 1.45 and 1.05 V at every corner. At the sign-off corners its figures moved from 0.806 to 0.820 (ss_cold, which also had the pins beyond full scale) and from 0.854 to 0.845 (ff_hot, which had them short of it). The DDA failure notes give the runs.
+- memory found no threshold in its coarse staircase at ss_cold_rc_low and ff_hot_rc_high, and the run stopped. It now centres the staircase from the source-to-pin ratio. At the sign-off corners its spread came out 0, 0.3 and 0 mV at tt, ss_cold and ff_hot (0.1, 0.3 and 0.1 mV before). The latch failure notes give the runs.
+
+- trim could not place code 0 of comparator 1 inside its ramp at ss_cold_rc_low ("chain output does not cross zero in the sweep"), because the same termination shift moved the ramp by about 15 mV at comparators 1 and 15 while the step there is above nominal. The ramp now spans ±96 mV around each code's nominal crossing instead of ±64 mV, which costs no time because the transient's step count is set by its largest step. The trim DAC failure notes give the runs.
+
+All three mends keep their rows met at tt, ss_cold and ff_hot (`signoff sim -j 3 signoff/levcal4.toml dda_range --corner tt,ss_cold,ff_hot --out build/signoff/cx_dda_range.signoff`, `signoff sim -j 1 signoff/levcal4.toml memory --corner tt,ss_cold,ff_hot --out build/signoff/cx_memory.signoff`, `signoff sim -j 1 signoff/levcal4.toml trim --corner tt,ss_cold,ff_hot --out build/signoff/cx_trim.signoff`).
+
+## Not run
+
+The reference ladder has no bench of its own, and its taps are read inside dda_range, trim and calibrate. The input_ac and cal_settle results above come from the calibration switch that is being rebuilt.
