@@ -79,7 +79,7 @@ Comparator 12's threshold right after one decision on a level 22 mV above it cam
 
 The trim step came out 3.20 to 3.23 mV for comparators 1, 8 and 15, against the 3 mV ceiling, while the range held 6.6 sigma and more. At ff_hot, at the same process and temperature with 1.98 V, it is 2.77 to 2.79 mV. The DAC unit current is the same at both (1.64 against 1.66 µA in trim_ref_op), so the step rises because the gain in front of the DAC falls. The preamplifier tail current drops from 166 to 147 µA with the supply, as the bias failure notes describe for NBIAS, and the chain gain falls from 28.5 to 26.3 dB. The step is the unit current over that gain, and it rises by 16%.
 
-This is not mended. The step now spans 2.32 mV (ss_cold and ff_hot_rc_high) to 3.23 mV over the corners and crossings, a ratio of 1.39 inside the row's 1.5, so a smaller unit would only trade this miss for margins of about 0.1 mV at both ends. A lasting fix makes the unit current follow gm1 over the supply (for instance a unit mirrored from the preamplifier bias rather than from NREF), and it must then hold trim_step, trim_range, trim_map and calibration at every corner again.
+This is not mended. The step now spans 2.32 mV (ss_cold and ff_hot_rc_high) to 3.23 mV over the corners and crossings, a ratio of 1.39 inside the row's 1.5, so a smaller unit would only trade this miss for margins of 0.1 mV or less at both ends. A lasting fix makes the unit current follow gm1 over the supply (for instance a unit mirrored from the preamplifier bias rather than from NREF), and it must then hold trim_step, trim_range, trim_map and calibration at every corner again.
 
 ### cal_settle at ff_hot_1v62
 
@@ -91,8 +91,7 @@ Three benches assumed a nominal termination. Each drove the pins from 50 Ω sour
 
 - dda_range measured at 394 mV instead of 375 mV at ff_hot_rc_high and read 0.794, a false miss. It now scales its sources from an operating point so that the pins sit at 1.45 and 1.05 V at every corner. At the sign-off corners its figures moved from 0.806 to 0.820 (ss_cold, which also had the pins beyond full scale) and from 0.854 to 0.845 (ff_hot, which had them short of it). The DDA failure notes give the runs.
 - memory found no threshold in its coarse staircase at ss_cold_rc_low and ff_hot_rc_high, and the run stopped. It now centres the staircase from the source-to-pin ratio. At the sign-off corners its spread came out 0, 0.3 and 0 mV at tt, ss_cold and ff_hot (0.1, 0.3 and 0.1 mV before). The latch failure notes give the runs.
-
-- trim could not place code 0 of comparator 1 inside its ramp at ss_cold_rc_low ("chain output does not cross zero in the sweep"), because the same termination shift moved the ramp by about 15 mV at comparators 1 and 15 while the step there is above nominal. The ramp now spans ±96 mV around each code's nominal crossing instead of ±64 mV, which costs no time because the transient's step count is set by its largest step. The trim DAC failure notes give the runs.
+- trim could not place code 0 of comparator 1 inside its ramp at ss_cold_rc_low ("chain output does not cross zero in the sweep"), because the same termination shift moved the ramp by about 15 mV at comparators 1 and 15, and that seed's step was 3.2 mV. The ramp now spans ±96 mV around each code's nominal crossing instead of ±64 mV, which costs no time because the transient's step count is set by its largest step. The trim DAC failure notes give the runs.
 
 All three mends keep their rows met at tt, ss_cold and ff_hot (`signoff sim -j 3 signoff/levcal4.toml dda_range --corner tt,ss_cold,ff_hot --out build/signoff/cx_dda_range.signoff`, `signoff sim -j 1 signoff/levcal4.toml memory --corner tt,ss_cold,ff_hot --out build/signoff/cx_memory.signoff`, `signoff sim -j 1 signoff/levcal4.toml trim --corner tt,ss_cold,ff_hot --out build/signoff/cx_trim.signoff`).
 
