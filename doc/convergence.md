@@ -62,6 +62,16 @@ The bench's coarse stage centres the fine staircase, so the finer run's staircas
 
 The staircase moves 0.1 mV a cycle at the pins, so each threshold is known to 0.1 mV and a spread of 0.1 mV is one step. The CPU is over the 60 s that we aimed for, mostly because the coarse stage and the three staircases need 288 ns of transient at a 10 ps step.
 
+The table above was made before the bench centred its staircase from the source-to-pin ratio (see the latch failure notes). The fine staircase's grid moved with the new centre, so we ran both settings again on the current deck, `signoff sim -j 1 signoff/levcal4.toml memory --corner tt,ss_cold,ff_hot --out build/signoff/cx_memory.signoff` (422 CPU-s for the three) against `make convergence CONVERGENCE=memory CORNERS=tt,ss_cold,ff_hot JOBS=3` (681 CPU-s). Every threshold came out identical.
+
+| Corner | After a run of 0s (mV) | After a run of 1s (mV) | After one opposite decision (mV) | spread_mv, 10p and 5p |
+|---|---|---|---|---|
+| tt | 200.1495 | 200.1495 | 200.1495 | 0 |
+| ss_cold | 200.1941 | 200.1941 | 200.4941 | 0.30 |
+| ff_hot | 200.1081 | 200.1081 | 200.1081 | 0 |
+
+At ff, 1.98 V, 85 °C with resistors and capacitors high, a copy of the crossing's deck at `tran 5p` gave the same thresholds as at 10 ps (200.2468, 200.2468 and 201.2468 mV, 234 against 134 CPU-s), so the 1.0 mV spread recorded there for the corner crossings is not a time-step effect.
+
 ## Resolve
 
 The resolve bench runs `tran 5p 16n`, and the finer run takes `tran 2.5p 16n` (`FINER_resolve`). The decision time moved by at most 0.32 ps against its 0.9 ns limit.
