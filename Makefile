@@ -51,7 +51,7 @@ FINER_converter := s/^\.options klu trtol=1$$/.options klu trtol=0.5/
 
 # Command benches take their finer settings from their entry in
 # runs/convergence.toml, so they have no deck to make.
-COMMAND_CONVERGENCE := calibrate
+COMMAND_CONVERGENCE := calibrate calibrate_1010 calibrate_pam4
 comma := ,
 
 build/convergence/%.sp: benches/%.sp Makefile

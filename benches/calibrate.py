@@ -1,7 +1,9 @@
 """Calibration of comparator 1 by levcal4_cal through d_cosim, then its residual offset in normal operation."""
 
 import argparse
+import math
 import os
+import random
 import re
 import resource
 import subprocess
@@ -13,10 +15,11 @@ FIGURE = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})(?:\s+\w+=\s*{NUMBER})*\s*$")
 PARAMETER = re.compile(r"parameter\s+int\s+(\w+)\s*=\s*(\d+)")
 
 LOGIC_PERIOD_NS = 10.0
+LOGIC_DELAY_NS = 5.0
 RESET_RELEASE_NS = 17.0
 BIAS_WAIT_CYCLES = 4
-CLOCK_CHECK_CYCLES = 8
 CLOCK_PERIOD_NS = 2.0
+CLOCK_CHECK_CYCLES = 8
 CLOCK_EDGE_NS = 0.975
 COMMON_MODE_V = 1.25
 SPICE_TIMEOUT_S = 3600
@@ -24,6 +27,23 @@ SPICE_TIMEOUT_S = 3600
 # The sample clock starts about 30 cycles before CAL rises, because nothing
 # reads the comparator before then and every clocked ns costs CPU.
 CLOCK_START_NS = 100.0
+CLOCK_LEAD_NS = 65.0
+
+# CLKDIV rises half a sample period after CLK, when THERM is steady. Under
+# the 1010 line it also clocks the logic, so every vote reads the decision
+# of the same symbol.
+CLKDIV_PERIOD_NS = 16 * CLOCK_PERIOD_NS
+CLKDIV_DELAY_NS = {"free": 1.2, "in_step": 1.975}
+
+# Live lines, at the pins. Symbol edges sit on the falling edges of CLK, so
+# every sample is taken in the middle of a symbol.
+SYMBOL_NS = 2.0
+LINE_EDGE_NS = 0.05
+LINE_SWING_V = 0.4
+PAM4_LEVELS_V = (-LINE_SWING_V, -LINE_SWING_V / 3, LINE_SWING_V / 3, LINE_SWING_V)
+PAM4_SEED = 4
+LINES = ("idle", "1010", "pam4")
+PWL_POINTS_A_LINE = 16
 
 # The latch threshold comes from a clocked ramp up and back down around the
 # tap threshold, 0.2 mV of input a sample.
@@ -90,22 +110,81 @@ def latch_threshold(rising, falling, span):
     return (rising + falling) / 2
 
 
-def sequence_cycles(rtl_text):
-    """Logic cycles from reset release to done, with one comparator and the product's settle waits."""
-    defaults = {name: int(value) for name, value in PARAMETER.findall(rtl_text)}
+SETTLE_WAITS = ("bit_settle_cycles", "cal_settle_cycles", "done_settle_cycles")
+
+
+def rtl_defaults(rtl_text):
+    return {name.lower(): int(value) for name, value in PARAMETER.findall(rtl_text)}
+
+
+def settle_waits(rtl_text, logic_period):
+    """Settle waits in cycles of a slower logic clock that last at least as long as the product's at 100 MHz."""
+    defaults = rtl_defaults(rtl_text)
+    cycles = require(defaults, list(SETTLE_WAITS))
+    if logic_period < LOGIC_PERIOD_NS:
+        raise ValueError(f"a {logic_period:g} ns logic clock is faster than the product's 100 MHz")
+    return {name: math.ceil(count * LOGIC_PERIOD_NS / logic_period - 1e-9) for name, count in zip(SETTLE_WAITS, cycles)}
+
+
+def sequence_cycles(rtl_text, waits=None):
+    """Logic cycles from reset release to done, with one comparator and the product's settle waits or the given ones."""
+    parameters = rtl_defaults(rtl_text)
+    parameters.update(waits or {})
     votes, bit_settle, cal_settle, done_settle = require(
-        {name.lower(): value for name, value in defaults.items()},
-        ["votes", "bit_settle_cycles", "cal_settle_cycles", "done_settle_cycles"])
+        parameters, ["votes", "bit_settle_cycles", "cal_settle_cycles", "done_settle_cycles"])
     search = 5 * (bit_settle + votes + 1)
     return 2 + 1 + CLOCK_CHECK_CYCLES + BIAS_WAIT_CYCLES + cal_settle + search + 1 + done_settle + 1
+
+
+def first_cal_edge(logic_period, logic_delay):
+    """Time at which CAL rises, from the logic clock and the product's clock check and the bench's bias wait."""
+    first = logic_delay + logic_period * math.floor((RESET_RELEASE_NS - logic_delay) / logic_period + 1)
+    return first + logic_period * (2 + CLOCK_CHECK_CYCLES + BIAS_WAIT_CYCLES)
+
+
+def clock_start(logic_period, logic_delay):
+    """Start of the sample clock, on its own phase, some 30 cycles before CAL rises."""
+    lead = first_cal_edge(logic_period, logic_delay) - CLOCK_LEAD_NS
+    return CLOCK_PERIOD_NS * math.floor(lead / CLOCK_PERIOD_NS)
+
+
+def line_symbols(line, count, seed=PAM4_SEED):
+    """Differential pin level of each symbol of a live line."""
+    if line == "1010":
+        return [LINE_SWING_V if index % 2 == 0 else -LINE_SWING_V for index in range(count)]
+    if line == "pam4":
+        draw = random.Random(seed)
+        return [draw.choice(PAM4_LEVELS_V) for _ in range(count)]
+    raise ValueError(f"no live line called {line!r}")
+
+
+def line_points(symbols, stop):
+    """PWL corner points of a symbol stream from 0 up to stop, edges centred on the symbol boundaries."""
+    if not symbols:
+        raise ValueError("a live line needs at least one symbol")
+    points = [(0.0, symbols[0])]
+    for index in range(1, len(symbols)):
+        boundary = index * SYMBOL_NS
+        if boundary + LINE_EDGE_NS / 2 >= stop:
+            break
+        if symbols[index] != symbols[index - 1]:
+            points += [(boundary - LINE_EDGE_NS / 2, symbols[index - 1]), (boundary + LINE_EDGE_NS / 2, symbols[index])]
+    else:
+        raise ValueError(f"{len(symbols)} symbols end before {stop:g} ns")
+    points.append((stop, points[-1][1]))
+    return points
 
 
 class Timeline:
     """Input, clock and trim-offset waveforms of the one transient, in ns and pin volts."""
 
-    def __init__(self, calibrated, center):
+    def __init__(self, calibrated, center, start=CLOCK_START_NS, line=None):
         self.calibrated = calibrated
         self.center = center
+        self.start = start
+        self.line = line or [(0.0, 0.0), (calibrated, 0.0)]
+        if self.line[-1][0] != calibrated:
+            raise ValueError("the line must run until the calibration ends")
         self.ramp_start = calibrated + 1 + RAMP_SETTLE_NS
         self.ramp_top = self.ramp_start + RAMP_CYCLES * CLOCK_PERIOD_NS
         self.ramp_end = self.ramp_top + RAMP_CYCLES * CLOCK_PERIOD_NS
@@ -117,14 +196,13 @@ class Timeline:
 
     def clock_cycles(self):
         """Sample clock pulses from its start to the end of the latch ramp."""
-        return int((self.ramp_end - CLOCK_START_NS) // CLOCK_PERIOD_NS)
+        return int((self.ramp_end - self.start) // CLOCK_PERIOD_NS)
 
     def pins(self):
         """Corner points of the differential input at the pins."""
         low, high = self.center - RAMP_SPAN_V / 2, self.center + RAMP_SPAN_V / 2
         step_low, step_high = self.center - STEP_SPAN_V / 2, self.center + STEP_SPAN_V / 2
-        return [
-            (0.0, 0.0), (self.calibrated, 0.0),
+        return self.line + [
             (self.calibrated + 1, low), (self.ramp_start, low), (self.ramp_top, high), (self.ramp_end, low),
             (self.ramp_end + 1, step_low), (self.below_start, step_low), (self.below_end, step_high),
             (self.below_end + 1, step_low), (self.above_start, step_low), (self.above_end, step_high),
@@ -144,6 +222,14 @@ class Timeline:
         up = [(0, 0), (self.below_end, 0), (self.below_end + 0.1, vdd)]
         return (" ".join(f"{time:g}n {level}" for time, level in down),
                 " ".join(f"{time:g}n {level}" for time, level in up))
+
+
+def wrapped(points):
+    """PWL pairs on continuation lines, which keeps a long pattern readable for ngspice."""
+    pairs = points.split()
+    pairs = [" ".join(pairs[index:index + 2]) for index in range(0, len(pairs), 2)]
+    lines = [" ".join(pairs[index:index + PWL_POINTS_A_LINE]) for index in range(0, len(pairs), PWL_POINTS_A_LINE)]
+    return "\n+ ".join(lines)
 
 
 def run_spice(deck, folder):
@@ -172,7 +258,8 @@ module calibrate_top (
 );
   logic [74:0] trim;
   logic [4:0] applied;
-  levcal4_cal #(.NUM_COMPARATORS(1), .BIAS_WAIT_CYCLES({bias_wait})) logic_under_test (
+  levcal4_cal #(.NUM_COMPARATORS(1), .BIAS_WAIT_CYCLES({bias_wait}), .BIT_SETTLE_CYCLES({bit_settle_cycles}),
+                .CAL_SETTLE_CYCLES({cal_settle_cycles}), .DONE_SETTLE_CYCLES({done_settle_cycles})) logic_under_test (
       .clk(clk), .rst_n(rst_n), .therm({{14'b0, therm0}}), .clkdiv(clkdiv),
       .cal(cal), .trim(trim), .done(done), .cal_error(cal_error));
   assign applied = trim[4:0] + {{4'b0, trim_up}} - {{4'b0, trim_down}};
@@ -228,7 +315,7 @@ Rvrt vrt_src vrt 2
 Vvrb vrb_src 0 1.05
 Rvrb vrb_src vrb 2
 
-* input idle at the common mode until done, then the ramps
+* {line_label} until done, then the ramps
 Vinp inp_src 0 PWL({positive})
 Rinp inp_src inp 50
 Vinn inn_src 0 PWL({negative})
@@ -237,10 +324,10 @@ Rinn inn_src inn 50
 * 500 MHz sample clock until the end of the latch ramp, CLKDIV at a sixteenth of it
 Vclk clk_src 0 PULSE(0 {{vdd}} {clock_delay}n 50p 50p 0.95n 2n {pulses})
 Rclk clk_src clk 25
-Vclkdiv clkdiv 0 PULSE(0 {{vdd}} 1.2n 50p 50p 15.95n 32n)
+Vclkdiv clkdiv 0 PULSE(0 {{vdd}} {clkdiv_delay}n 50p 50p 15.95n 32n)
 
-* 100 MHz logic clock and reset
-Vlogic logic_clk 0 PULSE(0 {{vdd}} 5n 100p 100p 4.9n 10n)
+* {logic_label} and reset
+Vlogic logic_clk 0 {logic_clock}
 Vreset reset_n 0 PWL(0 0 {reset}n 0 {reset_edge}n {{vdd}})
 
 * codes c-1 and c+1 for the step
@@ -285,10 +372,32 @@ meas tran crossing_above find pins when chain=0 cross=1 from={above_start}n to={
 TRIM_LEVEL = "meas tran trim{bit}_{name} find v(trim{bit}) at={time}n"
 
 
-def main():
+LINE_LABELS = {
+    "idle": "input idle at the common mode",
+    "1010": "1010 at 500 MBd, in step with CLK,",
+    "pam4": f"seeded PAM4 at 500 MBd (seed {PAM4_SEED}),",
+}
+
+
+def parse_arguments(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--finer", action="store_true", help="finer solver settings for the convergence check")
-    arguments = parser.parse_args()
+    parser.add_argument("--line", choices=LINES, default="idle", help="what the input carries during calibration")
+    return parser.parse_args(argv)
+
+
+def logic_clock(line):
+    """Period, first edge and PULSE text of the logic clock, and the delay of CLKDIV."""
+    if line == "1010":
+        delay = CLKDIV_DELAY_NS["in_step"]
+        pulse = f"PULSE(0 {{vdd}} {delay}n 50p 50p 15.95n {CLKDIV_PERIOD_NS:g}n)"
+        return CLKDIV_PERIOD_NS, delay + 0.025, pulse, delay
+    pulse = f"PULSE(0 {{vdd}} {LOGIC_DELAY_NS:g}n 100p 100p 4.9n {LOGIC_PERIOD_NS:g}n)"
+    return LOGIC_PERIOD_NS, LOGIC_DELAY_NS, pulse, CLKDIV_DELAY_NS["free"]
+
+
+def main():
+    arguments = parse_arguments()
     time_step = TIME_STEPS["finer" if arguments.finer else "signoff"]
 
     root = Path.cwd()
@@ -297,12 +406,15 @@ def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
     vdd = float(os.environ["SIGNOFF_VDD"])
     rtl = root / "rtl" / "levcal4_cal.sv"
+    rtl_text = rtl.read_text()
 
-    # logic
+    # logic, on CLKDIV with waits no shorter than the product's at 100 MHz
+    logic_period, logic_edge, logic_pulse, clkdiv_delay = logic_clock(arguments.line)
+    waits = settle_waits(rtl_text, logic_period)
     build = folder / "cosim"
     build.mkdir(parents=True, exist_ok=True)
     top = build / "calibrate_top.sv"
-    top.write_text(COSIM_TOP.format(bias_wait=BIAS_WAIT_CYCLES))
+    top.write_text(COSIM_TOP.format(bias_wait=BIAS_WAIT_CYCLES, **waits))
     vvp = build / "calibrate_top.vvp"
     subprocess.run(["iverilog", "-g2012", "-s", "calibrate_top", "-o", str(vvp), str(rtl), str(top)],
                    check=True, timeout=SPICE_TIMEOUT_S)
@@ -315,8 +427,12 @@ def main():
     center, ratio = require(run_spice(deck, folder), ["threshold_v", "source_ratio"])
 
     # calibration, then the latch ramp and the step ramps in the same transient
-    calibrated = RESET_RELEASE_NS + LOGIC_PERIOD_NS * (sequence_cycles(rtl.read_text()) + 3)
-    timeline = Timeline(calibrated, center)
+    calibrated = RESET_RELEASE_NS + logic_period * (sequence_cycles(rtl_text, waits) + 3)
+    line = None
+    if arguments.line != "idle":
+        line = line_points(line_symbols(arguments.line, int(calibrated // SYMBOL_NS) + 2), calibrated)
+    start = clock_start(logic_period, logic_edge)
+    timeline = Timeline(calibrated, center, start, line)
     positive, negative = timeline.sources(ratio)
     down, up = timeline.trim_moves(vdd)
     checkpoints = (("held", calibrated), ("below", timeline.below_start), ("above", timeline.above_start))
@@ -326,11 +442,13 @@ def main():
     # ngspice lowercases the model line, so the logic is named relative to the run folder.
     deck.write_text(DECK.format(
         header=header, netlist=netlist, root=root, step=time_step,
-        positive=positive, negative=negative, clock_delay=CLOCK_START_NS + CLOCK_EDGE_NS,
+        positive=wrapped(positive), negative=wrapped(negative), clock_delay=start + CLOCK_EDGE_NS,
+        line_label=LINE_LABELS[arguments.line], clkdiv_delay=clkdiv_delay, logic_clock=logic_pulse,
+        logic_label="logic clocked from CLKDIV" if arguments.line == "1010" else "100 MHz logic clock",
         pulses=timeline.clock_cycles(), down=down, up=up,
         vdd=vdd, half=vdd / 2, vvp=vvp.relative_to(folder), reset=RESET_RELEASE_NS,
         reset_edge=RESET_RELEASE_NS + 0.1, stop=timeline.stop, calibrated=calibrated,
-        settled=RESET_RELEASE_NS + 3 * LOGIC_PERIOD_NS, trim_levels=trim_levels,
+        settled=RESET_RELEASE_NS + 3 * logic_period, trim_levels=trim_levels,
         ramp_start=timeline.ramp_start, ramp_top=timeline.ramp_top, ramp_end=timeline.ramp_end,
         below_start=timeline.below_start, below_end=timeline.below_end,
         above_start=timeline.above_start, above_end=timeline.above_end))
@@ -339,13 +457,13 @@ def main():
     done, error, cal = require(figures, ["done_level", "error_level", "cal_level"])
     if done < 0.8 * vdd:
         raise RuntimeError(f"done had not risen at {calibrated:.0f} ns")
-    if error > 0.2 * vdd:
-        raise RuntimeError("cal_error rose")
-    if cal > 0.2 * vdd:
-        raise RuntimeError("cal rose again after done")
     codes = {name: trim_code(require(figures, [f"trim{bit}_{name}" for bit in range(5)]), vdd)
              for name, _ in checkpoints}
     code = codes["held"]
+    if error > 0.2 * vdd:
+        raise RuntimeError(f"cal_error rose, the search ended at code {code}")
+    if cal > 0.2 * vdd:
+        raise RuntimeError("cal rose again after done")
     if (codes["below"], codes["above"]) != (code - 1, code + 1):
         raise RuntimeError(f"the step ramps ran at codes {codes['below']} and {codes['above']}, not next to {code}")
 

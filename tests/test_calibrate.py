@@ -170,3 +170,137 @@ def test_log_with_a_simulator_error_fails():
                  "mismatched XSPICE/co-simulator input counts: 6/0"):
         with pytest.raises(RuntimeError):
             calibrate.read_log("threshold = -0.35\n" + line + "\n", "calibrate.log")
+
+
+def level_at(points, time):
+    """Value of a PWL given as (time, value) corners."""
+    for (start, low), (stop, high) in zip(points, points[1:]):
+        if start <= time <= stop:
+            return low + (high - low) * (time - start) / (stop - start)
+    raise ValueError(f"{time} ns is outside the PWL")
+
+
+def edges(points):
+    """(start, stop, before, after) of every change of level."""
+    return [(start, stop, low, high) for (start, low), (stop, high) in zip(points, points[1:]) if low != high]
+
+
+def sample_instants(start, stop):
+    first = calibrate.CLOCK_EDGE_NS + 0.025
+    count = int((stop - first) // calibrate.CLOCK_PERIOD_NS)
+    return [first + index * calibrate.CLOCK_PERIOD_NS for index in range(count + 1) if first + index * 2 >= start]
+
+
+def test_1010_samples_alternate_mid_symbol_starting_high():
+    points = calibrate.line_points(calibrate.line_symbols("1010", 120), 200.0)
+    values = [level_at(points, time) for time in sample_instants(0.0, 199.0)]
+    assert values[:4] == pytest.approx([0.4, -0.4, 0.4, -0.4], abs=1e-12)
+    assert values == pytest.approx([0.4 * (-1) ** index for index in range(len(values))], abs=1e-12)
+    for start, stop, _, _ in edges(points):
+        assert stop - start == pytest.approx(0.05, abs=1e-12)
+        assert (start + stop) / 2 % calibrate.CLOCK_PERIOD_NS == pytest.approx(0.0, abs=1e-9)
+
+
+def test_1010_every_vote_reads_the_same_symbol():
+    period, edge, pulse, clkdiv_delay = calibrate.logic_clock("1010")
+    assert period == 16 * calibrate.CLOCK_PERIOD_NS
+    assert clkdiv_delay == pytest.approx(edge - 0.025)
+    assert f"{clkdiv_delay}n 50p 50p 15.95n 32n" in pulse
+    points = calibrate.line_points(calibrate.line_symbols("1010", 1600), 3000.0)
+    samples = sample_instants(0.0, 3000.0)
+    read = []
+    for vote in range(90):
+        clock = edge + vote * period
+        last = max(time for time in samples if time < clock)
+        assert clock - last == pytest.approx(1.0, abs=1e-9)
+        read.append(level_at(points, last))
+    assert read == pytest.approx([0.4] * 90, abs=1e-12)
+
+
+def test_1010_reaches_the_pins_through_the_divider():
+    calibrated = 977.0
+    line = calibrate.line_points(calibrate.line_symbols("1010", 500), calibrated)
+    timeline = calibrate.Timeline(calibrated, -0.350, 100.0, line)
+    ratio = 0.66
+    positive, negative = timeline.sources(ratio)
+    times = [float(value.rstrip("n")) for value in positive.split()[0::2]]
+    upper = [float(value) for value in positive.split()[1::2]]
+    lower = [float(value) for value in negative.split()[1::2]]
+    pins = [(time, ratio * (p - n)) for time, p, n in zip(times, upper, lower)]
+    assert level_at(pins, 101.0) == pytest.approx(0.4, abs=1e-5)
+    assert level_at(pins, 103.0) == pytest.approx(-0.4, abs=1e-5)
+    assert level_at(pins, 101.0) > 0 and (upper[0] - calibrate.COMMON_MODE_V) == pytest.approx(0.2 / ratio, abs=1e-5)
+    assert level_at(pins, timeline.ramp_start) == pytest.approx(-0.355, abs=1e-5)
+    assert times == sorted(times) and len(set(times)) == len(times)
+
+
+def test_pam4_is_reproducible_and_uses_the_four_levels():
+    first = calibrate.line_symbols("pam4", 2000)
+    assert first == calibrate.line_symbols("pam4", 2000)
+    assert first == calibrate.line_symbols("pam4", 2000, seed=calibrate.PAM4_SEED)
+    assert sorted(set(first)) == pytest.approx([-0.4, -0.4 / 3, 0.4 / 3, 0.4], abs=1e-12)
+    assert min(first.count(level) for level in set(first)) > 400
+    assert calibrate.line_symbols("pam4", 2000, seed=calibrate.PAM4_SEED + 1) != first
+
+
+def test_pam4_edges_take_50_ps_on_symbol_boundaries():
+    symbols = calibrate.line_symbols("pam4", 600)
+    points = calibrate.line_points(symbols, 1000.0)
+    changes = edges(points)
+    assert len(changes) == sum(1 for a, b in zip(symbols[:499], symbols[1:500]) if a != b)
+    for start, stop, low, high in changes:
+        assert stop - start == pytest.approx(0.05, abs=1e-12)
+        assert (start + stop) / 2 % calibrate.SYMBOL_NS == pytest.approx(0.0, abs=1e-9)
+    for index, symbol in enumerate(symbols[:499]):
+        assert level_at(points, index * calibrate.SYMBOL_NS + 1.0) == pytest.approx(symbol, abs=1e-12)
+
+
+def test_line_needs_enough_symbols():
+    with pytest.raises(ValueError):
+        calibrate.line_points(calibrate.line_symbols("1010", 10), 100.0)
+    with pytest.raises(ValueError):
+        calibrate.line_points([], 100.0)
+
+
+def test_garbled_line_fails():
+    assert calibrate.parse_arguments([]).line == "idle"
+    assert calibrate.parse_arguments(["--line", "pam4"]).line == "pam4"
+    for argv in (["--line", "1001"], ["--line"], ["--line", "PAM-4"], ["--lines", "1010"]):
+        with pytest.raises(SystemExit):
+            calibrate.parse_arguments(argv)
+    with pytest.raises(ValueError):
+        calibrate.line_symbols("0101", 8)
+
+
+def test_settle_waits_keep_the_product_time():
+    text = (Path(__file__).resolve().parents[1] / "rtl" / "levcal4_cal.sv").read_text()
+    assert calibrate.settle_waits(text, 10.0) == {
+        "bit_settle_cycles": 4, "cal_settle_cycles": 8, "done_settle_cycles": 8}
+    assert calibrate.settle_waits(text, 32.0) == {
+        "bit_settle_cycles": 2, "cal_settle_cycles": 3, "done_settle_cycles": 3}
+    assert calibrate.settle_waits(text, 20.0) == {
+        "bit_settle_cycles": 2, "cal_settle_cycles": 4, "done_settle_cycles": 4}
+    with pytest.raises(ValueError):
+        calibrate.settle_waits(text, 5.0)
+    with pytest.raises(ValueError):
+        calibrate.settle_waits("parameter int VOTES = 7", 32.0)
+    waits = calibrate.settle_waits(text, 32.0)
+    assert calibrate.sequence_cycles(text) - calibrate.sequence_cycles(text, waits) == 5 * 2 + 5 + 5
+
+
+def test_clock_starts_on_its_phase_before_cal():
+    assert calibrate.clock_start(calibrate.LOGIC_PERIOD_NS, calibrate.LOGIC_DELAY_NS) == calibrate.CLOCK_START_NS
+    period, edge, _, _ = calibrate.logic_clock("1010")
+    start = calibrate.clock_start(period, edge)
+    assert start % calibrate.CLOCK_PERIOD_NS == 0
+    assert 25 * calibrate.CLOCK_PERIOD_NS < calibrate.first_cal_edge(period, edge) - start < 40 * calibrate.CLOCK_PERIOD_NS
+    assert calibrate.first_cal_edge(calibrate.LOGIC_PERIOD_NS, calibrate.LOGIC_DELAY_NS) == pytest.approx(165.0)
+    assert calibrate.first_cal_edge(period, edge) == pytest.approx(482.0)
+
+
+def test_wrapped_pwl_keeps_every_pair():
+    text = " ".join(f"{index}n {index * 0.1:.3f}" for index in range(40))
+    folded = calibrate.wrapped(text)
+    assert folded.replace("\n+ ", " ") == text
+    assert all(len(line.split()) <= 2 * calibrate.PWL_POINTS_A_LINE for line in folded.split("\n+ "))
+    assert "\n" not in calibrate.wrapped("0n 1.25 977n 1.25")
