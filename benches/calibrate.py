@@ -211,8 +211,8 @@ class Timeline:
     def sources(self, ratio):
         """PWL text of the two input sources, which reach the pins through the ratio of the source and termination."""
         points = self.pins()
-        positive = " ".join(f"{time:g}n {COMMON_MODE_V + value / ratio / 2:.6f}" for time, value in points)
-        negative = " ".join(f"{time:g}n {COMMON_MODE_V - value / ratio / 2:.6f}" for time, value in points)
+        positive = " ".join(f"{time:.10g}n {COMMON_MODE_V + value / ratio / 2:.6f}" for time, value in points)
+        negative = " ".join(f"{time:.10g}n {COMMON_MODE_V - value / ratio / 2:.6f}" for time, value in points)
         return positive, negative
 
     def trim_moves(self, vdd):
@@ -220,8 +220,8 @@ class Timeline:
         down = [(0, 0), (self.ramp_end, 0), (self.ramp_end + 0.1, vdd), (self.below_end, vdd),
                 (self.below_end + 0.1, 0)]
         up = [(0, 0), (self.below_end, 0), (self.below_end + 0.1, vdd)]
-        return (" ".join(f"{time:g}n {level}" for time, level in down),
-                " ".join(f"{time:g}n {level}" for time, level in up))
+        return (" ".join(f"{time:.10g}n {level}" for time, level in down),
+                " ".join(f"{time:.10g}n {level}" for time, level in up))
 
 
 def wrapped(points):

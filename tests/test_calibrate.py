@@ -304,3 +304,11 @@ def test_wrapped_pwl_keeps_every_pair():
     assert folded.replace("\n+ ", " ") == text
     assert all(len(line.split()) <= 2 * calibrate.PWL_POINTS_A_LINE for line in folded.split("\n+ "))
     assert "\n" not in calibrate.wrapped("0n 1.25 977n 1.25")
+
+
+def test_sources_keep_picoseconds_late_in_the_run():
+    calibrated = 3089.0
+    line = calibrate.line_points(calibrate.line_symbols("1010", 1600), calibrated)
+    positive, _ = calibrate.Timeline(calibrated, -0.350, 416.0, line).sources(0.66)
+    times = [float(value.rstrip("n")) for value in positive.split()[0::2]]
+    assert 2999.975 in times and 3000.025 in times
