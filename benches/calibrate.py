@@ -461,6 +461,7 @@ def main():
              for name, _ in checkpoints}
     code = codes["held"]
     if error > 0.2 * vdd:
+        print(f"trim_code = {code}")
         raise RuntimeError(f"cal_error rose, the search ended at code {code}")
     if cal > 0.2 * vdd:
         raise RuntimeError("cal rose again after done")
