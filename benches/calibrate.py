@@ -475,13 +475,16 @@ def main():
     latched = latch_threshold(rising, falling, RAMP_SPAN_V)
     offset, step, steps = residual(below, latched, above, threshold)
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"trim_code = {code}")
     print(f"residual_mv = {offset * 1e3:.4f}")
     print(f"hysteresis_mv = {(rising - falling) * 1e3:.4f}")
     print(f"step_mv = {step * 1e3:.4f}")
     print(f"residual_steps = {steps:.4f}")
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+
+
+def simulator_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 if __name__ == "__main__":
@@ -489,4 +492,6 @@ if __name__ == "__main__":
         main()
     except (OSError, ValueError, RuntimeError, KeyError, subprocess.SubprocessError) as problem:
         print(f"calibrate: {problem}", file=sys.stderr)
+        print(f"calibrate: {simulator_cpu():.1f} CPU-s in the simulators", file=sys.stderr)
         sys.exit(1)
+    print(f"cpu_s = {simulator_cpu():.1f}")
