@@ -56,3 +56,28 @@ Two more draws at tt, `signoff sim -j 3 signoff/levcal4.toml calibrate --corner 
 | 3 | 30003 | 14 | +1.272 | 2.937 | 0.433 | 146 |
 
 Over the nine samples at tt the residual runs from -1.18 to +1.27 mV, at most 0.465 steps, with a mean of +0.24 mV. The mean may hold a small difference between the threshold in CAL mode and in normal operation, which the centring does not see. The CPU of a sample rose from about 125 s to 145 s as the machine's load grew during these runs.
+
+## Calibration on a live link trims to the data
+
+In this version the calibration switch sits on the reference side. While CAL is high it ties each comparator's reference gates to INP and INN, and the signal gates stay on INP and INN. On an idle line both DDA pairs then see zero and the votes read the comparator's offset. With data on the line the reference gates follow it through the switch and their 130 fF MIM capacitors, so what each vote reads depends on the line. The search ends far from the offset, or pegs.
+
+Two cases of the calibrate bench put a live line on the input from time zero until DONE, through the bench's 50 Ω sources and the termination, with the source levels scaled by the divider ratio that the bench measures. After DONE the line gives way to the same measurement ramps as on an idle line.
+
+| Bench | Line during calibration | Logic clock |
+|---|---|---|
+| calibrate_1010 | 1010 at 500 MBd, ±400 mV at the pins, 50 ps edges on the falling edges of CLK | CLKDIV (CLK/16), rising 1 ns after a CLK edge, so every vote reads the decision taken in the middle of a +400 mV symbol |
+| calibrate_pam4 | random PAM4 symbols at 500 MBd (-400, -133, +133 and +400 mV at the pins, seed 4), 50 ps edges on the falling edges of CLK | 100 MHz, as on an idle line |
+
+On CLKDIV the bench keeps every settle wait of levcal4_cal at least as long as the product's default at 100 MHz (2 cycles of 32 ns for the 40 ns bit wait, 3 for the 80 ns waits after CAL rises and before DONE). The vote count stays at 7. Both live rows run the nominal comparator, without mismatch samples. For comparison the same comparator was calibrated on an idle line with `signoff sim runs/calibrate_nominal.toml calibrate_nominal --corner tt`.
+
+`signoff sim -j 2 signoff/levcal4.toml calibrate_1010 calibrate_pam4 --corner tt --out build/signoff/lc_live_tt` gave the following on the nominal comparator at tt.
+
+| Line | Code | CAL_ERROR | Residual |
+|---|---|---|---|
+| idle | 16 | low | +1.17 mV (0.47 steps of 2.475 mV) |
+| 1010 | 0 | high | not measured, about -38 mV (-15.5 steps) from the codes |
+| PAM4 | 11 | low | beyond the ±5 mV latch ramp, about -11 mV (-4.5 steps) from the codes |
+
+The residual of a live case is estimated from the idle residual and the difference of the codes, because the bench's ramps only reach ±5 mV around the taps' threshold. On the 1010 line every trial code was voted too high, so the search walked down to code 0 and raised CAL_ERROR. Samples 1 and 2 of the mismatch draw (codes 11 and 17 on an idle line) also ended at code 0 with CAL_ERROR under the 1010 line, in a run with the product's settle waits in CLKDIV cycles (8, 8 and 4).
+
+Both rows fail on this version, which is what they are for. The fix is the switch on the signal gates that the architecture's "Offset trim and calibration" section describes, with the input switches open and the signal gates on their own taps while CAL is high. It is not in this version, and no circuit was changed for these runs.
