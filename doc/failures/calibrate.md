@@ -68,16 +68,20 @@ Two cases of the calibrate bench put a live line on the input from time zero unt
 | calibrate_1010 | 1010 at 500 MBd, ±400 mV at the pins, 50 ps edges on the falling edges of CLK | CLKDIV (CLK/16), rising 1 ns after a CLK edge, so every vote reads the decision taken in the middle of a +400 mV symbol |
 | calibrate_pam4 | random PAM4 symbols at 500 MBd (-400, -133, +133 and +400 mV at the pins, seed 4), 50 ps edges on the falling edges of CLK | 100 MHz, as on an idle line |
 
-On CLKDIV the bench keeps every settle wait of levcal4_cal at least as long as the product's default at 100 MHz (2 cycles of 32 ns for the 40 ns bit wait, 3 for the 80 ns waits after CAL rises and before DONE). The vote count stays at 7. Both live rows run the nominal comparator, without mismatch samples. For comparison the same comparator was calibrated on an idle line with `signoff sim runs/calibrate_nominal.toml calibrate_nominal --corner tt`.
+On CLKDIV the bench keeps every settle wait of levcal4_cal at least as long as the product's default at 100 MHz (2 cycles of 32 ns for the 40 ns bit wait, 3 for the 80 ns waits after CAL rises and before DONE). The vote count stays at 7. Both live rows run the nominal comparator, without mismatch samples.
 
-`signoff sim -j 2 signoff/levcal4.toml calibrate_1010 calibrate_pam4 --corner tt --out build/signoff/lc_live_tt` gave the following on the nominal comparator at tt.
+The live cases were run with `signoff sim -j 2 signoff/levcal4.toml calibrate_1010 calibrate_pam4 --corner tt` and `signoff sim -j 2 signoff/levcal4.toml calibrate_1010 --corner ss_cold,ff_hot`, and the idle line with `signoff sim runs/calibrate_nominal.toml calibrate_nominal --corner tt,ss_cold,ff_hot`, all on the nominal comparator.
 
-| Line | Code | CAL_ERROR | Residual |
-|---|---|---|---|
-| idle | 16 | low | +1.17 mV (0.47 steps of 2.475 mV) |
-| 1010 | 0 | high | not measured, about -38 mV (-15.5 steps) from the codes |
-| PAM4 | 11 | low | beyond the ±5 mV latch ramp, about -11 mV (-4.5 steps) from the codes |
+| Corner | Line | Code | CAL_ERROR | Residual |
+|---|---|---|---|---|
+| tt | idle | 16 | low | +1.17 mV (0.47 steps of 2.475 mV) |
+| tt | 1010 | 0 | high | about -38 mV (-15.5 steps) |
+| tt | PAM4 | 11 | low | about -11 mV (-4.5 steps) |
+| ss_cold | idle | 16 | low | +1.08 mV (0.47 steps of 2.310 mV) |
+| ss_cold | 1010 | 0 | high | about -36 mV (-15.5 steps) |
+| ff_hot | idle | 16 | low | +1.36 mV (0.49 steps of 2.751 mV) |
+| ff_hot | 1010 | 10 | low | about -15 mV (-5.5 steps) |
 
-The residual of a live case is estimated from the idle residual and the difference of the codes, because the bench's ramps only reach ±5 mV around the taps' threshold. On the 1010 line every trial code was voted too high, so the search walked down to code 0 and raised CAL_ERROR. Samples 1 and 2 of the mismatch draw (codes 11 and 17 on an idle line) also ended at code 0 with CAL_ERROR under the 1010 line, in a run with the product's settle waits in CLKDIV cycles (8, 8 and 4).
+The bench measures the residual with ramps that reach only ±5 mV around the taps' threshold, so every live case above failed with no figure, either on CAL_ERROR or because the comparator did not flip on the ramp. Its residual is estimated from the idle residual at the same corner and the difference of the codes. On the 1010 line at tt and ss_cold every trial code was voted too high, so the search walked down to code 0 and raised CAL_ERROR. Samples 1 and 2 of the mismatch draw at tt (codes 11 and 17 on an idle line) also ended at code 0 with CAL_ERROR under the 1010 line. That run had two samples on the row (`signoff sim -j 2 signoff/levcal4.toml calibrate_1010 --corner tt`) and a copy of the bench that kept the product's settle waits in CLKDIV cycles (4, 8 and 8).
 
-Both rows fail on this version, which is what they are for. The fix is the switch on the signal gates that the architecture's "Offset trim and calibration" section describes, with the input switches open and the signal gates on their own taps while CAL is high. It is not in this version, and no circuit was changed for these runs.
+Both rows fail on this version, which is what they are for. The fix is the switch on the signal gates described in the levcal4 architecture, section "Offset trim and calibration", with the input switches open and the signal gates on their own taps while CAL is high. It is not in this version, and no circuit was changed for these runs.
