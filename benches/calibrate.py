@@ -491,7 +491,8 @@ if __name__ == "__main__":
     try:
         main()
     except (OSError, ValueError, RuntimeError, KeyError, subprocess.SubprocessError) as problem:
-        print(f"calibrate: {problem}", file=sys.stderr)
+        # signoff quotes the last line, so the reason comes after the CPU
         print(f"calibrate: {simulator_cpu():.1f} CPU-s in the simulators", file=sys.stderr)
+        print(f"calibrate: {problem}", file=sys.stderr)
         sys.exit(1)
     print(f"cpu_s = {simulator_cpu():.1f}")
