@@ -84,4 +84,6 @@ The live cases were run with `signoff sim -j 2 signoff/levcal4.toml calibrate_10
 
 The bench measures the residual with ramps that reach only ±5 mV around the taps' threshold, so every live case above failed with no figure, either on CAL_ERROR or because the comparator did not flip on the ramp. Its residual is estimated from the idle residual at the same corner and the difference of the codes. On the 1010 line at tt and ss_cold every trial code was voted too high, so the search walked down to code 0 and raised CAL_ERROR. Samples 1 and 2 of the mismatch draw at tt (codes 11 and 17 on an idle line) also ended at code 0 with CAL_ERROR under the 1010 line. That run had two samples on the row (`signoff sim -j 2 signoff/levcal4.toml calibrate_1010 --corner tt`) and a copy of the bench that kept the product's settle waits in CLKDIV cycles (4, 8 and 8).
 
+To check that the bench's own CLKDIV timing is not the cause, we ran `signoff sim signoff/levcal4.toml calibrate_1010 --corner tt` on a copy of the project whose bench puts 0 V on the line in place of the 1010 pattern, with the logic still on CLKDIV. It ended at code 16 with +1.1704 mV (0.4729 steps) for 267 CPU-s, against code 16 and +1.1703 mV with the 100 MHz logic, so the logic clock and the shorter settle waits in CLKDIV cycles leave the idle result where it was.
+
 Both rows fail on this version, which is what they are for. The fix is the switch on the signal gates described in the levcal4 architecture, section "Offset trim and calibration", with the input switches open and the signal gates on their own taps while CAL is high. It is not in this version, and no circuit was changed for these runs.
