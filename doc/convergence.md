@@ -144,3 +144,5 @@ The finer runs were made with `make convergence CONVERGENCE=calibrate_1010 CORNE
 In this version both cases fail, either on CAL_ERROR or because the comparator's threshold lies outside the ±5 mV latch ramp (see the calibrate failure notes), so the bench prints no residual and the comparison covers the search's final code and CAL_ERROR only. It must be repeated with the residual once the calibration switch sits on the signal gates and these rows can pass. At ss_cold the 1010 case at 200 ps was timed from the ngspice process, and its CPU leaves out the bench's short operating-point deck and the Icarus build.
 
 On the 1010 line the sign-off step rejected 18743 of 97707 time points at tt, against 9951 of 181376 at 20 ps. We have not traced where the rejections fall.
+
+The copy of the project with 0 V in place of the 1010 pattern (see the calibrate failure notes) also ran its finer run, `make convergence CONVERGENCE=calibrate_1010 CORNERS=tt` in the copy. It stopped at once with "Timestep too small" at 81.975 ns, the third falling edge of CLKDIV and the logic clock, naming the branch of the CLK source, which is still idle at that time. With CLKDIV moved 5 ps earlier it stopped at 81.97 ns. Run by hand under the same init for its first 300 ns, the deck stopped in the same place, and ran through once CLKDIV and the logic clock had 100 ps edges in place of 50 ps. Every run with the pattern on the line went through, at both steps. The bench keeps its 50 ps edges for now, because every figure above was made with them. When the rows can pass, the finer run must be repeated, and the edges changed if it stops.
