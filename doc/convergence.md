@@ -133,15 +133,16 @@ Every code is identical, and the residuals agree within 0.003 mV (0.001 steps), 
 
 The two live-line cases of the calibrate bench (`--line 1010` and `--line pam4`) run the same deck as the idle case with the line's pattern in the input sources, at the same largest step of 200 ps, and their finer runs take 20 ps (`--finer`, entries calibrate_1010 and calibrate_pam4 of runs/convergence.toml). Both run the nominal comparator.
 
-The finer runs were made with `make convergence CONVERGENCE=calibrate_1010 CORNERS=tt`, the same with `CORNERS=ss_cold`, and `make convergence CONVERGENCE=calibrate_pam4 CORNERS=tt`. The sign-off settings were run with `signoff sim -j 2 signoff/levcal4.toml calibrate_1010 calibrate_pam4 --corner tt` and `signoff sim -j 2 signoff/levcal4.toml calibrate_1010 --corner ss_cold,ff_hot`. The machine's load average was 6 to 9 on eight cores during these runs, so their CPU is high against the idle-line table above.
+The finer runs were made with `make convergence CONVERGENCE=calibrate_1010 CORNERS=tt`, the same with `CORNERS=ss_cold` and `CORNERS=ff_hot`, and `make convergence CONVERGENCE=calibrate_pam4 CORNERS=tt`. The sign-off settings were run with `signoff sim -j 2 signoff/levcal4.toml calibrate_1010 calibrate_pam4 --corner tt` and `signoff sim -j 2 signoff/levcal4.toml calibrate_1010 --corner ss_cold,ff_hot`. The machine's load average was 6 to 9 on eight cores during these runs, so their CPU is high against the idle-line table above.
 
 | Bench | Corner | Code, 200 ps / 20 ps | CAL_ERROR, 200 ps / 20 ps | Time points, 200 ps / 20 ps | CPU (s), 200 ps / 20 ps |
 |---|---|---|---|---|---|
 | calibrate_1010 | tt | 0 / 0 | high / high | 97707 / 181376 | 451 / 619 |
 | calibrate_1010 | ss_cold | 0 / 0 | high / high | 99820 / 177345 | 384 / 656 |
+| calibrate_1010 | ff_hot | 10 / 10 | low / low | 99489 / 186913 | 380 / 625 |
 | calibrate_pam4 | tt | 11 / 11 | low / low | 43453 / 88831 | 174 / 350 |
 
-In this version both cases fail, either on CAL_ERROR or because the comparator's threshold lies outside the ±5 mV latch ramp (see the calibrate failure notes), so the bench prints no residual and the comparison covers the search's final code and CAL_ERROR only. It must be repeated with the residual once the calibration switch sits on the signal gates and these rows can pass. At ss_cold the 1010 case at 200 ps was timed from the ngspice process, and its CPU leaves out the bench's short operating-point deck and the Icarus build.
+In this version both cases fail, either on CAL_ERROR or because the comparator's threshold lies outside the ±5 mV latch ramp (see the calibrate failure notes), so the bench prints no residual and the comparison covers the search's final code and CAL_ERROR only. It must be repeated with the residual once the calibration switch sits on the signal gates and these rows can pass. At ss_cold and ff_hot the 1010 case at 200 ps was timed from the ngspice process, and its CPU leaves out the bench's short operating-point deck and the Icarus build.
 
 On the 1010 line the sign-off step rejected 18743 of 97707 time points at tt, against 9951 of 181376 at 20 ps. We have not traced where the rejections fall.
 
