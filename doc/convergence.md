@@ -133,7 +133,7 @@ Every code is identical, and the residuals agree within 0.003 mV (0.001 steps), 
 
 The two live-line cases of the calibrate bench (`--line 1010` and `--line pam4`) run the same deck as the idle case with the line's pattern in the input sources, at the same largest step of 200 ps, and their finer runs take 20 ps (`--finer`, entries calibrate_1010 and calibrate_pam4 of runs/convergence.toml). Both run the nominal comparator.
 
-The finer runs were made with `make convergence CONVERGENCE=calibrate_1010 CORNERS=tt`, the same with `CORNERS=ss_cold` and `CORNERS=ff_hot`, and `make convergence CONVERGENCE=calibrate_pam4 CORNERS=tt`. The sign-off settings were run with `signoff sim -j 2 signoff/levcal4.toml calibrate_1010 calibrate_pam4 --corner tt` and `signoff sim -j 2 signoff/levcal4.toml calibrate_1010 --corner ss_cold,ff_hot`. The machine's load average was 6 to 9 on eight cores during these runs, so their CPU is high against the idle-line table above.
+The finer runs were made with `make convergence CONVERGENCE=calibrate_1010 CORNERS=tt`, the same with `CORNERS=ss_cold` and `CORNERS=ff_hot`, and `make convergence CONVERGENCE=calibrate_pam4 CORNERS=tt`. The sign-off settings were run with `signoff sim -j 1 signoff/levcal4.toml calibrate_1010 calibrate_pam4 --corner tt` (the same codes and time points as an earlier run with `-j 2`) and `signoff sim -j 2 signoff/levcal4.toml calibrate_1010 --corner ss_cold,ff_hot`. The machine's load average was 6 to 9 on eight cores during these runs, so their CPU is high against the idle-line table above.
 
 | Bench | Corner | Code, 200 ps / 20 ps | CAL_ERROR, 200 ps / 20 ps | Time points, 200 ps / 20 ps | CPU (s), 200 ps / 20 ps |
 |---|---|---|---|---|---|
