@@ -1,13 +1,15 @@
-* levcal4 comparator: cal switch, DDA, three preamplifiers, trim DAC, StrongARM, SR latch
+* levcal4 comparator: input switch, DDA, three preamplifiers, trim DAC, StrongARM, SR latch
 .subckt comparator INP INN TAPP TAPN CAL CALB CLK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 NREF NBIAS OUT VDD VSS
 
-* reference gates
-Xcal CAL CALB TAPP TAPN INP INN REFP REFN VDD VSS cal_switch
-Crefp REFP VSS 5f $ wire estimate
-Crefn REFN VSS 5f $ wire estimate
+* input switches and tap switches on the signal gates, reference gates on the taps
+Xcal CAL CALB TAPP TAPN INP INN GATEP GATEN VDD VSS cal_switch
+Cgatep GATEP VSS 3f $ wire estimate
+Cgaten GATEN VSS 3f $ wire estimate
+Ctapp TAPP VSS 5f $ wire estimate
+Ctapn TAPN VSS 5f $ wire estimate
 
 * amplifier chain
-Xdda INP INN REFP REFN D1P D1N NREF VDD VSS dda
+Xdda GATEP GATEN TAPP TAPN D1P D1N NREF VDD VSS dda
 Cd1p D1P VSS 3f $ wire estimate
 Cd1n D1N VSS 3f $ wire estimate
 Xpre1 D1P D1N P1P P1N NBIAS VDD VSS preamp
