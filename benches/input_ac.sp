@@ -1,6 +1,4 @@
-levcal4 input bandwidth, termination to the DDA gate of comparator 1
-.include $ROOT/circuits/comparator.spice
-.include $ROOT/circuits/comparator_array.spice
+levcal4 input path, termination to the DDA signal gates of the fifteen comparators
 
 * supply and bench reference
 Vvdd vdd_src 0 {vdd}
@@ -14,57 +12,251 @@ Rvrb vrb_src vrb 2
 Xladder vrt vrb t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 0 ladder
 Xbias vdd 0 nbias bias
 Xtrimref vdd 0 vrt vrb nbias nref trim_ref
+Cnbias nbias 0 150f $ wire estimate, 750 um run
+Cnref nref 0 150f $ wire estimate, 750 um run
 
-* latch clocks parked low, normal operation, trim code 16
-Vclk clk_src 0 0
-Rclk clk_src clk 25
-Vcal cal_src 0 0
+* normal operation, buffered as in the macro
+Vcal cal_src 0 DC 0
 Rcal cal_src cal 100
 Xcalinv cal 0 0 vdd vdd calb sky130_fd_sc_hd__inv_4
 Xcalbuf calb 0 0 vdd vdd cali sky130_fd_sc_hd__inv_4
-Vtmid tmid_src 0 {vdd}
-Rtmid tmid_src tmid 100
-Vtlow tlow_src 0 0
-Rtlow tlow_src tlow 100
+Ccali cali 0 60f $ wire estimate, 750 um run
+Ccalb calb 0 60f $ wire estimate, 750 um run
 
-* 50 ohm differential source into the termination, DC level set per run
+* AC current into comparator 1's signal gates, off until the held-gate run
+Iheldp 0 gp1 DC 0 AC 0
+Iheldn 0 gn1 DC 0 AC 0
+
+* 50 ohm differential source into the termination, DC level set a run
 Vinp inp_src 0 DC 1.25 AC 1
 Rinp inp_src inp 50
 Vinn inn_src 0 DC 1.25 AC 1 180
 Rinn inn_src inn 50
 Xterm inp inn vrt vrb 0 termination
+Xline inp inn 0
++ inp_1 inp_2 inp_3 inp_4 inp_5 inp_6 inp_7 inp_9 inp_10 inp_11 inp_12 inp_13 inp_14 inp_15
++ inn_1 inn_2 inn_3 inn_4 inn_5 inn_6 inn_7 inn_9 inn_10 inn_11 inn_12 inn_13 inn_14 inn_15 input_line
 
-Xarray inp inn cali calb nref nbias vdd 0
-+ t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
-+ clk clk clk clk clk clk clk clk clk clk clk clk clk clk clk
-+ tlow tlow tlow tlow tmid tlow tlow tlow tlow tmid tlow tlow tlow tlow tmid
-+ tlow tlow tlow tlow tmid tlow tlow tlow tlow tmid tlow tlow tlow tlow tmid
-+ tlow tlow tlow tlow tmid tlow tlow tlow tlow tmid tlow tlow tlow tlow tmid
-+ tlow tlow tlow tlow tmid tlow tlow tlow tlow tmid tlow tlow tlow tlow tmid
-+ tlow tlow tlow tlow tmid tlow tlow tlow tlow tmid tlow tlow tlow tlow tmid
-+ q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 comparator_array
+* comparator k: switch, DDA and preamplifier 1 as in the comparator, taps k and 16-k
+Xsw1 cali calb t1 t15 inp_1 inn_1 gp1 gn1 vdd 0 cal_switch
+Xdda1 gp1 gn1 t1 t15 d1p d1n nref vdd 0 dda
+Xpre1 d1p d1n p1p p1n nbias vdd 0 preamp
+Cgp1 gp1 0 3f $ wire estimate
+Cgn1 gn1 0 3f $ wire estimate
+Cd1p d1p 0 3f $ wire estimate
+Cd1n d1n 0 3f $ wire estimate
+Cp1p p1p 0 4f $ wire estimate, DAC included
+Cp1n p1n 0 4f $ wire estimate, DAC included
+Xsw2 cali calb t2 t14 inp_2 inn_2 gp2 gn2 vdd 0 cal_switch
+Xdda2 gp2 gn2 t2 t14 d2p d2n nref vdd 0 dda
+Xpre2 d2p d2n p2p p2n nbias vdd 0 preamp
+Cgp2 gp2 0 3f $ wire estimate
+Cgn2 gn2 0 3f $ wire estimate
+Cd2p d2p 0 3f $ wire estimate
+Cd2n d2n 0 3f $ wire estimate
+Cp2p p2p 0 4f $ wire estimate, DAC included
+Cp2n p2n 0 4f $ wire estimate, DAC included
+Xsw3 cali calb t3 t13 inp_3 inn_3 gp3 gn3 vdd 0 cal_switch
+Xdda3 gp3 gn3 t3 t13 d3p d3n nref vdd 0 dda
+Xpre3 d3p d3n p3p p3n nbias vdd 0 preamp
+Cgp3 gp3 0 3f $ wire estimate
+Cgn3 gn3 0 3f $ wire estimate
+Cd3p d3p 0 3f $ wire estimate
+Cd3n d3n 0 3f $ wire estimate
+Cp3p p3p 0 4f $ wire estimate, DAC included
+Cp3n p3n 0 4f $ wire estimate, DAC included
+Xsw4 cali calb t4 t12 inp_4 inn_4 gp4 gn4 vdd 0 cal_switch
+Xdda4 gp4 gn4 t4 t12 d4p d4n nref vdd 0 dda
+Xpre4 d4p d4n p4p p4n nbias vdd 0 preamp
+Cgp4 gp4 0 3f $ wire estimate
+Cgn4 gn4 0 3f $ wire estimate
+Cd4p d4p 0 3f $ wire estimate
+Cd4n d4n 0 3f $ wire estimate
+Cp4p p4p 0 4f $ wire estimate, DAC included
+Cp4n p4n 0 4f $ wire estimate, DAC included
+Xsw5 cali calb t5 t11 inp_5 inn_5 gp5 gn5 vdd 0 cal_switch
+Xdda5 gp5 gn5 t5 t11 d5p d5n nref vdd 0 dda
+Xpre5 d5p d5n p5p p5n nbias vdd 0 preamp
+Cgp5 gp5 0 3f $ wire estimate
+Cgn5 gn5 0 3f $ wire estimate
+Cd5p d5p 0 3f $ wire estimate
+Cd5n d5n 0 3f $ wire estimate
+Cp5p p5p 0 4f $ wire estimate, DAC included
+Cp5n p5n 0 4f $ wire estimate, DAC included
+Xsw6 cali calb t6 t10 inp_6 inn_6 gp6 gn6 vdd 0 cal_switch
+Xdda6 gp6 gn6 t6 t10 d6p d6n nref vdd 0 dda
+Xpre6 d6p d6n p6p p6n nbias vdd 0 preamp
+Cgp6 gp6 0 3f $ wire estimate
+Cgn6 gn6 0 3f $ wire estimate
+Cd6p d6p 0 3f $ wire estimate
+Cd6n d6n 0 3f $ wire estimate
+Cp6p p6p 0 4f $ wire estimate, DAC included
+Cp6n p6n 0 4f $ wire estimate, DAC included
+Xsw7 cali calb t7 t9 inp_7 inn_7 gp7 gn7 vdd 0 cal_switch
+Xdda7 gp7 gn7 t7 t9 d7p d7n nref vdd 0 dda
+Xpre7 d7p d7n p7p p7n nbias vdd 0 preamp
+Cgp7 gp7 0 3f $ wire estimate
+Cgn7 gn7 0 3f $ wire estimate
+Cd7p d7p 0 3f $ wire estimate
+Cd7n d7n 0 3f $ wire estimate
+Cp7p p7p 0 4f $ wire estimate, DAC included
+Cp7n p7n 0 4f $ wire estimate, DAC included
+Xsw8 cali calb t8 t8 inp inn gp8 gn8 vdd 0 cal_switch
+Xdda8 gp8 gn8 t8 t8 d8p d8n nref vdd 0 dda
+Xpre8 d8p d8n p8p p8n nbias vdd 0 preamp
+Cgp8 gp8 0 3f $ wire estimate
+Cgn8 gn8 0 3f $ wire estimate
+Cd8p d8p 0 3f $ wire estimate
+Cd8n d8n 0 3f $ wire estimate
+Cp8p p8p 0 4f $ wire estimate, DAC included
+Cp8n p8n 0 4f $ wire estimate, DAC included
+Xsw9 cali calb t9 t7 inp_9 inn_9 gp9 gn9 vdd 0 cal_switch
+Xdda9 gp9 gn9 t9 t7 d9p d9n nref vdd 0 dda
+Xpre9 d9p d9n p9p p9n nbias vdd 0 preamp
+Cgp9 gp9 0 3f $ wire estimate
+Cgn9 gn9 0 3f $ wire estimate
+Cd9p d9p 0 3f $ wire estimate
+Cd9n d9n 0 3f $ wire estimate
+Cp9p p9p 0 4f $ wire estimate, DAC included
+Cp9n p9n 0 4f $ wire estimate, DAC included
+Xsw10 cali calb t10 t6 inp_10 inn_10 gp10 gn10 vdd 0 cal_switch
+Xdda10 gp10 gn10 t10 t6 d10p d10n nref vdd 0 dda
+Xpre10 d10p d10n p10p p10n nbias vdd 0 preamp
+Cgp10 gp10 0 3f $ wire estimate
+Cgn10 gn10 0 3f $ wire estimate
+Cd10p d10p 0 3f $ wire estimate
+Cd10n d10n 0 3f $ wire estimate
+Cp10p p10p 0 4f $ wire estimate, DAC included
+Cp10n p10n 0 4f $ wire estimate, DAC included
+Xsw11 cali calb t11 t5 inp_11 inn_11 gp11 gn11 vdd 0 cal_switch
+Xdda11 gp11 gn11 t11 t5 d11p d11n nref vdd 0 dda
+Xpre11 d11p d11n p11p p11n nbias vdd 0 preamp
+Cgp11 gp11 0 3f $ wire estimate
+Cgn11 gn11 0 3f $ wire estimate
+Cd11p d11p 0 3f $ wire estimate
+Cd11n d11n 0 3f $ wire estimate
+Cp11p p11p 0 4f $ wire estimate, DAC included
+Cp11n p11n 0 4f $ wire estimate, DAC included
+Xsw12 cali calb t12 t4 inp_12 inn_12 gp12 gn12 vdd 0 cal_switch
+Xdda12 gp12 gn12 t12 t4 d12p d12n nref vdd 0 dda
+Xpre12 d12p d12n p12p p12n nbias vdd 0 preamp
+Cgp12 gp12 0 3f $ wire estimate
+Cgn12 gn12 0 3f $ wire estimate
+Cd12p d12p 0 3f $ wire estimate
+Cd12n d12n 0 3f $ wire estimate
+Cp12p p12p 0 4f $ wire estimate, DAC included
+Cp12n p12n 0 4f $ wire estimate, DAC included
+Xsw13 cali calb t13 t3 inp_13 inn_13 gp13 gn13 vdd 0 cal_switch
+Xdda13 gp13 gn13 t13 t3 d13p d13n nref vdd 0 dda
+Xpre13 d13p d13n p13p p13n nbias vdd 0 preamp
+Cgp13 gp13 0 3f $ wire estimate
+Cgn13 gn13 0 3f $ wire estimate
+Cd13p d13p 0 3f $ wire estimate
+Cd13n d13n 0 3f $ wire estimate
+Cp13p p13p 0 4f $ wire estimate, DAC included
+Cp13n p13n 0 4f $ wire estimate, DAC included
+Xsw14 cali calb t14 t2 inp_14 inn_14 gp14 gn14 vdd 0 cal_switch
+Xdda14 gp14 gn14 t14 t2 d14p d14n nref vdd 0 dda
+Xpre14 d14p d14n p14p p14n nbias vdd 0 preamp
+Cgp14 gp14 0 3f $ wire estimate
+Cgn14 gn14 0 3f $ wire estimate
+Cd14p d14p 0 3f $ wire estimate
+Cd14n d14n 0 3f $ wire estimate
+Cp14p p14p 0 4f $ wire estimate, DAC included
+Cp14n p14n 0 4f $ wire estimate, DAC included
+Xsw15 cali calb t15 t1 inp_15 inn_15 gp15 gn15 vdd 0 cal_switch
+Xdda15 gp15 gn15 t15 t1 d15p d15n nref vdd 0 dda
+Xpre15 d15p d15n p15p p15n nbias vdd 0 preamp
+Cgp15 gp15 0 3f $ wire estimate
+Cgn15 gn15 0 3f $ wire estimate
+Cd15p d15p 0 3f $ wire estimate
+Cd15n d15n 0 3f $ wire estimate
+Cp15p p15p 0 4f $ wire estimate, DAC included
+Cp15n p15n 0 4f $ wire estimate, DAC included
 
-* Each operating point needs gmin stepping (the self-biased references and
-* fifteen held latches), so we skip the direct attempt and step gmin by 3
-* rather than 10, which roughly halves the iterations at tt. KLU gives the
-* same figures as the default solver on this netlist.
+.csparam supply_level={vdd}
+
+* Every operating point still takes gmin stepping, so we skip the direct
+* attempt and step gmin by 3 rather than 10.
 .options klu noopiter gminfactor=3
 
 .control
-save v(inp) v(xarray.inp_1)
+save v(inp) v(inn) v(gp1) v(gn1) v(gp15) v(gn15)
++ v(gp2) v(gp3) v(gp4) v(gp5) v(gp6) v(gp7) v(gp8) v(gp9) v(gp10) v(gp11) v(gp12) v(gp13) v(gp14)
++ v(gn2) v(gn3) v(gn4) v(gn5) v(gn6) v(gn7) v(gn8) v(gn9) v(gn10) v(gn11) v(gn12) v(gn13) v(gn14)
 
-* INP at 1.05, 1.25 and 1.45 V: open-circuit levels are twice the offset
+* bandwidth at INP 1.05, 1.25 and 1.45 V, comparators 1 and 15 on both paths
+* The source's open-circuit level is twice the pin's offset from 1.25 V.
 foreach level 0.85 1.25 1.65
   alter Vinp dc = $level
   let other = 2.5 - $level
   alter Vinn dc = $&other
-  ac dec 20 1e7 1e12
-  let ratio = mag(v(xarray.inp_1) / v(inp))
-  let ratio_db = db(ratio)
-  let floor_db = ratio_db[0] - 3
-  meas ac f3db when ratio_db = $&floor_db fall=1
-  let bw_ghz = f3db / 1e9
-  echo "bw_ghz = $&bw_ghz"
+  ac dec 20 1e8 1e12
+  foreach gate gp1 gn1 gp15 gn15
+    if $gate = gp1
+      let ratio_db = db(v(gp1) / v(inp))
+    end
+    if $gate = gn1
+      let ratio_db = db(v(gn1) / v(inn))
+    end
+    if $gate = gp15
+      let ratio_db = db(v(gp15) / v(inp))
+    end
+    if $gate = gn15
+      let ratio_db = db(v(gn15) / v(inn))
+    end
+    let floor_db = ratio_db[0] - 3
+    meas ac f3db when ratio_db = $&floor_db fall=1
+    let bw_ghz = f3db / 1e9
+    echo "bw_ghz = $&bw_ghz"
+  end
 end
+
+* delay at each comparator's own crossing, phase delay at 250 MHz
+* Vectors do not outlive their plot, so the means collect in a list.
+set means = ( )
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let offset = ($k - 8) * 0.05
+  let level = 1.25 + offset
+  alter Vinp dc = $&level
+  let level = 1.25 - offset
+  alter Vinn dc = $&level
+  ac lin 1 250e6 250e6
+  let ratio_p = v(gp$k) / v(inp)
+  let ratio_n = v(gn$k) / v(inn)
+  let delay_p_ps = -atan(imag(ratio_p) / real(ratio_p)) / (2 * pi * 250e6) * 1e12
+  let delay_n_ps = -atan(imag(ratio_n) / real(ratio_n)) / (2 * pi * 250e6) * 1e12
+  let mean_ps = (delay_p_ps + delay_n_ps) / 2
+  echo "comparator $k: INP path $&delay_p_ps ps, INN path $&delay_n_ps ps, mean $&mean_ps ps"
+  set means = ( $means $&mean_ps )
+end
+compose mean_ps values $means
+let delay_spread_ps = vecmax(mean_ps) - vecmin(mean_ps)
+echo "delay_spread_ps = $&delay_spread_ps"
+
+* held gates with CAL high and the line idle: R*C of gate A on tap 1 and gate B on tap 15
+alter Vcal dc = $&supply_level
+alter Vinp dc = 1.25
+alter Vinn dc = 1.25
+alter Vinp ac = 0
+alter Vinn ac = 0
+alter Iheldp ac = 1
+ac dec 20 1e7 1e12
+let impedance = mag(v(gp1))
+let held_resistance = impedance[0]
+let floor = impedance[0] / sqrt(2)
+meas ac f_held when impedance = $&floor fall=1
+let held_rc_ns = 1e9 / (2 * pi * f_held)
+echo "tap 1: held_rc_ns = $&held_rc_ns from $&held_resistance ohm"
+alter Iheldp ac = 0
+alter Iheldn ac = 1
+ac dec 20 1e7 1e12
+let impedance = mag(v(gn1))
+let held_resistance = impedance[0]
+let floor = impedance[0] / sqrt(2)
+meas ac f_held when impedance = $&floor fall=1
+let held_rc_ns = 1e9 / (2 * pi * f_held)
+echo "tap 15: held_rc_ns = $&held_rc_ns from $&held_resistance ohm"
+rusage cputime
 .endc
 .end
