@@ -1,4 +1,4 @@
-levcal4 reference gate settling after CAL rises and falls, comparator 1
+levcal4 signal gate settling after CAL rises and falls, comparator 1
 .include $ROOT/circuits/comparator.spice
 
 * supply and bench reference
@@ -41,20 +41,44 @@ Xtherm clk out 0 0 vdd vdd therm sky130_fd_sc_hd__dfxtp_1
 
 .control
 set num_threads=1
-save v(xcmp.refp) v(xcmp.refn) v(cali)
+save v(xcmp.gatep) v(xcmp.gaten) v(t1) v(t15) v(inp) v(inn) v(cali)
 tran 20p 250n
-let gates = v(xcmp.refp) - v(xcmp.refn)
-meas tran cal_level find gates at=149n
-meas tran tap_level find gates at=249n
+
+* DDA input with CAL high, gates against their own taps
+let held = (v(xcmp.gatep) - v(t1)) - (v(xcmp.gaten) - v(t15))
+meas tran held_level find held at=149n
 meas tran t_cal when v(cali)=half_vdd rise=1
-meas tran t_tap when v(cali)=half_vdd fall=1
-let cal_error = abs(gates - cal_level)
-let tap_error = abs(gates - tap_level)
-meas tran t_cal_settled when cal_error=0.25m fall=last from=50n to=149n
-meas tran t_tap_settled when tap_error=0.25m fall=last from=150n to=249n
-let cal_settle_ns = (t_cal_settled - t_cal)*1e9
-let tap_settle_ns = (t_tap_settled - t_tap)*1e9
+let held_error = abs(held - held_level)
+meas tran t_held when held_error=0.25m fall=last from=50n to=149n
+let cal_settle_ns = (t_held - t_cal)*1e9
 echo "cal_settle_ns = $&cal_settle_ns"
-echo "tap_settle_ns = $&tap_settle_ns"
+
+* settling constant of each held gate, from 2.5 mV to 0.25 mV
+let error_a = v(xcmp.gatep) - v(t1)
+let error_b = v(xcmp.gaten) - v(t15)
+meas tran final_a find error_a at=149n
+meas tran final_b find error_b at=149n
+let error_a = abs(error_a - final_a)
+let error_b = abs(error_b - final_b)
+meas tran a_coarse when error_a=2.5m fall=last from=50n to=149n
+meas tran a_fine when error_a=0.25m fall=last from=50n to=149n
+meas tran b_coarse when error_b=2.5m fall=last from=50n to=149n
+meas tran b_fine when error_b=0.25m fall=last from=50n to=149n
+let tau_tap1_ns = (a_fine - a_coarse) / ln(10) * 1e9
+let tau_tap15_ns = (b_fine - b_coarse) / ln(10) * 1e9
+echo "held gate settling constant: tap 1 $&tau_tap1_ns ns, tap 15 $&tau_tap15_ns ns"
+
+* signal gates back on the line after CAL falls
+let line_a = v(xcmp.gatep) - v(inp)
+let line_b = v(xcmp.gaten) - v(inn)
+meas tran line_a_final find line_a at=249n
+meas tran line_b_final find line_b at=249n
+let line_a = abs(line_a - line_a_final)
+let line_b = abs(line_b - line_b_final)
+let line_error = (line_a + line_b + abs(line_a - line_b)) / 2
+meas tran t_line when v(cali)=half_vdd fall=1
+meas tran t_back when line_error=0.25m fall=last from=150n to=249n
+let line_settle_ns = (t_back - t_line)*1e9
+echo "line_settle_ns = $&line_settle_ns"
 .endc
 .end
