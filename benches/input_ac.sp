@@ -257,6 +257,5 @@ let floor = impedance[0] / sqrt(2)
 meas ac f_held when impedance = $&floor fall=1
 let held_rc_ns = 1e9 / (2 * pi * f_held)
 echo "tap 15: held_rc_ns = $&held_rc_ns from $&held_resistance ohm"
-rusage cputime
 .endc
 .end
