@@ -1,0 +1,60 @@
+# cal_switch failures
+
+The calibration switch now sits in series with the DDA signal gates. With CAL low, an input switch joins each signal gate to its line (INP to gate A, INN to gate B). With CAL high, the input switches open and tap switches tie gate A to tap k and gate B to tap 16-k. The reference gates are wired to those taps. Each pair then sees one tap on both gates, whatever the line carries.
+
+## Reference-side switch trimmed to the data
+
+The first cut left the signal gates on the line and put the switch on the reference side. With CAL high, each reference gate was tied to INP or INN through a switch and a 130 fF MIM reservoir, so both pairs saw zero only while the line was idle. On a live link the reference gates settled to the line's average, each pair saw the data, and the votes of the search were data bits. That version of the macro therefore needed an idle input during calibration. The switch now ties both gates of a pair to the same ladder tap, so the line no longer enters the comparison.
+
+## Input well
+
+A PMOS with its n-well on VDD passes 1.05 V at 1.62 V, ss, -40 °C only with kilohms, because of 0.57 V of body bias. The input PMOS therefore has its own n-well. With CAL low, a small PMOS ties that well to the line side of the switch, so the device has no body effect. If the well stayed on the line with CAL high, its junctions would couple the line onto the held gate. For a 20 µm device that is about 14 fF of gate-side junction against about 35 fF on the gate, so about 0.4 of every line edge (320 mV on a full PAM4 swing, 128 trim steps), which a 2 µm tap switch would restore only within about half a symbol. The search would then vote on the data again. With CAL high a second PMOS, in the VDD well, moves the well to VDD. The tap switch PMOS has the mirror arrangement: its well is on the tap with CAL high, and on VDD with CAL low, so its gate-side junction never forward-biases while the gate follows the line.
+
+## Sizes
+
+| Device | W/L (µm) | Reason |
+|---|---|---|
+| Input PMOS (XPIP, XPIN) | 80/0.15 | carries the low end of the range at ss_cold, where the NMOS is off |
+| Input NMOS (XNIP, XNIN) | 10/0.15 | helps at tt and ff_hot |
+| Input well to line (XWIP, XWIN) | 1/0.15 | a larger tie made the delay spread worse (below) |
+| Input well to VDD (XWVP, XWVN) | 4/0.15 | holds the well against line edges while CAL is high |
+| Tap PMOS (XPTP, XPTN) | 20/0.15 | held gate R·C at tap 1, ss_cold |
+| Tap NMOS (XNTP, XNTN) | 4/0.15 | lower taps at tt and ff_hot |
+| Tap well to tap (XWTP, XWTN) | 4/0.15 | near threshold at tap 1, ss_cold |
+| Tap well to VDD (XWUP, XWUN) | 1/0.15 | only holds the well while CAL is low |
+
+The held-gate R·C comes from the input AC bench with CAL high and the line idle. An AC current into gate A (tap 1) and then gate B (tap 15) of comparator 1 gives the gate's resistance to its tap and, from the -3 dB point of that impedance, the R·C of the whole gate node.
+
+| Corner | Tap 1 R (Ω) | Tap 1 R·C (ns) | Tap 15 R (Ω) | Tap 15 R·C (ns) |
+|---|---|---|---|---|
+| tt | 563 | 0.052 | 280 | 0.030 |
+| ss_cold | 1310 | 0.121 | 331 | 0.036 |
+| ff_hot | 324 | 0.031 | 243 | 0.025 |
+
+These come from `signoff sim -j 2 signoff/levcal4.toml input_ac --corner tt,ss_cold,ff_hot`. The limit is 0.2 ns at taps 1 and 15 at ss_cold. The gate settling bench (`signoff sim -j 2 signoff/levcal4.toml cal_settle --corner tt,ss_cold,ff_hot`) also prints a settling constant of each held gate after CAL rises, taken between 2.5 mV and 0.25 mV of error. At ss_cold it is longer (0.30 ns at tap 1, 0.20 ns at tap 15), because both wells are still moving then. At tt and ff_hot it is 0.07 to 0.08 ns.
+
+## Delay spread
+
+The input AC bench puts the pins of each comparator k at its own crossing (INP = 1.25 + (k-8)·25 mV, INN mirrored) and takes the phase delay at 250 MHz from each pin to that comparator's signal gate. A comparator sees the mean of its INP and INN path delays, and the row limits the largest minus the smallest mean over the fifteen comparators to 5 ps. It is not met at any corner.
+
+| Corner | Mean delay, comparator 8 (ps) | Mean delay, comparators 1 and 15 (ps) | Spread (ps) | Spread with the line's resistance at 0.01 Ω (ps) |
+|---|---|---|---|---|
+| tt | 7.8 | 21.6 | 13.9 | 1.6 |
+| ss_cold | 11.1 | 32.1 | 21.0 | 9.1 |
+| ff_hot | 6.2 | 18.8 | 12.6 | 0.1 |
+
+Two effects add up here. The first is the position on the input line. The pins enter at comparator 8, and comparators 1 and 15 sit seven 2.4 Ω sections away. Through its closed switch, every comparator hangs its whole signal gate node on the line, about 180 fF a tap. That alone makes about 12.5 ps at ff_hot, where the switch is nearly linear, and about 12 ps at tt. The second is the switch itself at ss_cold. At 1.075 V the PMOS is within about 0.15 V of its threshold, and the channel's own transit time (about L²/(µ·Vov), some 15 ps) sets a floor that no width removes. Comparator 1's INP path takes 45 ps against 11 ps at comparator 8.
+
+We sized the input PMOS three times, running the bench's ss_cold netlist by hand with the sizes changed (and a 10 µm tap PMOS, so the figures differ slightly from the final ones):
+
+| Input PMOS / NMOS (µm) | Lowest bandwidth (GHz) | Spread (ps) |
+|---|---|---|
+| 40 / 10 | 2.32 | 19.2 |
+| 80 / 10 | 2.94 | 19.0 |
+| 120 / 20 | 3.00 | 22.6 |
+
+A wider switch lowers the switch's own term but hangs more capacitance on the line, so the spread stops falling. Widening the input well's tie to the line from 1 to 4 or 10 µm made the spread worse by up to 0.8 ps. The row needs a change outside the switch's sizing. Feeding the comparators through a balanced tree, with equal wire from the pins to every comparator, would remove the line term. As a bound, we ran the bench's netlist with the line's resistance at 0.01 Ω and a 160/20 µm input switch. The spread then fell to 1.3 ps at tt but stayed at 7.3 ps at ss_cold (lowest bandwidth 3.6 GHz). So the switch term at ss_cold also needs more gate drive on the input PMOS than the 0 V that CAL gives it, for example a bootstrapped gate. Neither change is in the design.
+
+## Operating points of the input AC bench
+
+The bench runs 20 operating points (three bandwidth levels, fifteen crossings and the two held-gate runs), and each of them needs gmin stepping. The references alone (bias and trim reference) fail every homotopy and fall back to a transient operating point. With `rshunt=1e12` they converge directly, but the fifteen switches with their own wells still need gmin stepping. The bench therefore keeps the first cut's `noopiter gminfactor=3` on KLU. The run folders of that command, rerun alone under the same init, took 13.6 s at tt, 21.2 s at ss_cold and 12.8 s at ff_hot of CPU (user and system time of ngspice). The first cut's bench on the whole comparator array took 14 to 34 s of wall time a corner in the CI run.
