@@ -186,7 +186,9 @@ save v(inp) v(inn) v(gp1) v(gn1) v(gp15) v(gn15)
 + v(gn2) v(gn3) v(gn4) v(gn5) v(gn6) v(gn7) v(gn8) v(gn9) v(gn10) v(gn11) v(gn12) v(gn13) v(gn14)
 
 * bandwidth at INP 1.05, 1.25 and 1.45 V, comparators 1 and 15 on both paths
-* The source's open-circuit level is twice the pin's offset from 1.25 V.
+* Every gate sees the same level here, and comparators 1 and 15 sit at the
+* ends of the line behind the most wire. The source's open-circuit level is
+* twice the pin's offset from 1.25 V.
 foreach level 0.85 1.25 1.65
   alter Vinp dc = $level
   let other = 2.5 - $level
