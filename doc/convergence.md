@@ -87,22 +87,17 @@ The deck now also runs `.options klu`. On the same netlist at all three corners 
 
 The table above was made with the default solver. With KLU in both decks, `make convergence CONVERGENCE="clock_tree cal_settle" CORNERS=tt,ss_cold,ff_hot JOBS=3` gave a skew of 0.912, 0.892 and 0.947 ps and a hold window of 343.07, 533.95 and 263.17 ps at tt, ss_cold and ff_hot, against 0.896, 0.902 and 0.954 ps and 343.05, 533.99 and 263.25 ps at the sign-off step.
 
-## Reference settling
+## Gate settling
 
-The reference settling bench runs `tran 20p 250n`, and the finer run takes `tran 10p 250n` (`FINER_cal_settle`). Its settling times moved by at most 1.3 ps against the 80 ns limit, so the step stays. This bench rests on no latch decision, but the comparator is clocked through it for the kickback.
+The gate settling bench (cal_settle) runs `tran 20p 250n`, and the finer run takes `tran 10p 250n` (`FINER_cal_settle`). It rests on no latch decision, but the comparator is clocked through it for the kickback. Since the calibration switch moved to the signal gates, the bench times the DDA input (each signal gate against its own tap) after CAL rises and the signal gates' return to the line after CAL falls.
 
-| Corner | Settings | cal_settle_ns | tap_settle_ns | CPU (s) |
-|---|---|---|---|---|
-| tt | `tran 20p` (sign-off) | 0.4436 | 1.2059 | 40 |
-| tt | `tran 10p` | 0.4448 | 1.2064 | 55 |
-
-These two rows were made before the trim DAC gained its centring unit. The same make command as for the clock tree, on the netlist with the centring unit, gave the following against `signoff sim -j 3 signoff/levcal4.toml cal_settle --corner tt,ss_cold,ff_hot` at the sign-off step.
-
-| Corner | cal_settle_ns, 20p / 10p | tap_settle_ns, 20p / 10p |
+| Corner | cal_settle_ns, 20p / 10p | line_settle_ns, 20p / 10p |
 |---|---|---|
-| tt | 0.4431 / 0.4444 | 1.2061 / 1.2067 |
-| ss_cold | 0.6763 / 0.6771 | 4.3463 / 4.3466 |
-| ff_hot | 0.2973 / 0.2992 | 0.6995 / 0.6996 |
+| tt | 0.58816 / 0.58843 | 1.4432 / 1.4430 |
+| ss_cold | 0.97290 / 0.97296 | 0.9577 / 0.9581 |
+| ff_hot | 0.52356 / 0.52388 | 1.4562 / 1.4564 |
+
+The times move by at most 0.4 ps against the 80 ns limit, so the step stays. The sign-off settings took 162 CPU-seconds for the three corners (`signoff sim -j 2 signoff/levcal4.toml cal_settle --corner tt,ss_cold,ff_hot`, user and system time of the whole command), and the finer run 276 s (`make convergence CONVERGENCE=cal_settle CORNERS=tt,ss_cold,ff_hot JOBS=3`).
 
 ## Calibrate
 
