@@ -1,4 +1,5 @@
 levcal4 input path, termination to the DDA signal gates of the fifteen comparators
+.include $ROOT/circuits/comparator.spice
 
 * supply and bench reference
 Vvdd vdd_src 0 {vdd}
@@ -38,141 +39,66 @@ Xline inp inn 0
 + inn_1 inn_2 inn_3 inn_4 inn_5 inn_6 inn_7 inn_9 inn_10 inn_11 inn_12 inn_13 inn_14 inn_15 input_line
 
 * comparator k: switch, DDA and preamplifier 1 as in the comparator, taps k and 16-k
-Xsw1 cali calb t1 t15 inp_1 inn_1 gp1 gn1 vdd 0 cal_switch
-Xdda1 gp1 gn1 t1 t15 d1p d1n nref vdd 0 dda
+Xin1 inp_1 inn_1 t1 t15 cali calb nref gp1 gn1 d1p d1n vdd 0 comparator_input
 Xpre1 d1p d1n p1p p1n nbias vdd 0 preamp
-Cgp1 gp1 0 3f $ wire estimate
-Cgn1 gn1 0 3f $ wire estimate
-Cd1p d1p 0 3f $ wire estimate
-Cd1n d1n 0 3f $ wire estimate
-Cp1p p1p 0 4f $ wire estimate, DAC included
-Cp1n p1n 0 4f $ wire estimate, DAC included
-Xsw2 cali calb t2 t14 inp_2 inn_2 gp2 gn2 vdd 0 cal_switch
-Xdda2 gp2 gn2 t2 t14 d2p d2n nref vdd 0 dda
+Cp1p p1p 0 4f $ wire estimate with the DAC load, as in the comparator
+Cp1n p1n 0 4f
+Xin2 inp_2 inn_2 t2 t14 cali calb nref gp2 gn2 d2p d2n vdd 0 comparator_input
 Xpre2 d2p d2n p2p p2n nbias vdd 0 preamp
-Cgp2 gp2 0 3f $ wire estimate
-Cgn2 gn2 0 3f $ wire estimate
-Cd2p d2p 0 3f $ wire estimate
-Cd2n d2n 0 3f $ wire estimate
-Cp2p p2p 0 4f $ wire estimate, DAC included
-Cp2n p2n 0 4f $ wire estimate, DAC included
-Xsw3 cali calb t3 t13 inp_3 inn_3 gp3 gn3 vdd 0 cal_switch
-Xdda3 gp3 gn3 t3 t13 d3p d3n nref vdd 0 dda
+Cp2p p2p 0 4f
+Cp2n p2n 0 4f
+Xin3 inp_3 inn_3 t3 t13 cali calb nref gp3 gn3 d3p d3n vdd 0 comparator_input
 Xpre3 d3p d3n p3p p3n nbias vdd 0 preamp
-Cgp3 gp3 0 3f $ wire estimate
-Cgn3 gn3 0 3f $ wire estimate
-Cd3p d3p 0 3f $ wire estimate
-Cd3n d3n 0 3f $ wire estimate
-Cp3p p3p 0 4f $ wire estimate, DAC included
-Cp3n p3n 0 4f $ wire estimate, DAC included
-Xsw4 cali calb t4 t12 inp_4 inn_4 gp4 gn4 vdd 0 cal_switch
-Xdda4 gp4 gn4 t4 t12 d4p d4n nref vdd 0 dda
+Cp3p p3p 0 4f
+Cp3n p3n 0 4f
+Xin4 inp_4 inn_4 t4 t12 cali calb nref gp4 gn4 d4p d4n vdd 0 comparator_input
 Xpre4 d4p d4n p4p p4n nbias vdd 0 preamp
-Cgp4 gp4 0 3f $ wire estimate
-Cgn4 gn4 0 3f $ wire estimate
-Cd4p d4p 0 3f $ wire estimate
-Cd4n d4n 0 3f $ wire estimate
-Cp4p p4p 0 4f $ wire estimate, DAC included
-Cp4n p4n 0 4f $ wire estimate, DAC included
-Xsw5 cali calb t5 t11 inp_5 inn_5 gp5 gn5 vdd 0 cal_switch
-Xdda5 gp5 gn5 t5 t11 d5p d5n nref vdd 0 dda
+Cp4p p4p 0 4f
+Cp4n p4n 0 4f
+Xin5 inp_5 inn_5 t5 t11 cali calb nref gp5 gn5 d5p d5n vdd 0 comparator_input
 Xpre5 d5p d5n p5p p5n nbias vdd 0 preamp
-Cgp5 gp5 0 3f $ wire estimate
-Cgn5 gn5 0 3f $ wire estimate
-Cd5p d5p 0 3f $ wire estimate
-Cd5n d5n 0 3f $ wire estimate
-Cp5p p5p 0 4f $ wire estimate, DAC included
-Cp5n p5n 0 4f $ wire estimate, DAC included
-Xsw6 cali calb t6 t10 inp_6 inn_6 gp6 gn6 vdd 0 cal_switch
-Xdda6 gp6 gn6 t6 t10 d6p d6n nref vdd 0 dda
+Cp5p p5p 0 4f
+Cp5n p5n 0 4f
+Xin6 inp_6 inn_6 t6 t10 cali calb nref gp6 gn6 d6p d6n vdd 0 comparator_input
 Xpre6 d6p d6n p6p p6n nbias vdd 0 preamp
-Cgp6 gp6 0 3f $ wire estimate
-Cgn6 gn6 0 3f $ wire estimate
-Cd6p d6p 0 3f $ wire estimate
-Cd6n d6n 0 3f $ wire estimate
-Cp6p p6p 0 4f $ wire estimate, DAC included
-Cp6n p6n 0 4f $ wire estimate, DAC included
-Xsw7 cali calb t7 t9 inp_7 inn_7 gp7 gn7 vdd 0 cal_switch
-Xdda7 gp7 gn7 t7 t9 d7p d7n nref vdd 0 dda
+Cp6p p6p 0 4f
+Cp6n p6n 0 4f
+Xin7 inp_7 inn_7 t7 t9 cali calb nref gp7 gn7 d7p d7n vdd 0 comparator_input
 Xpre7 d7p d7n p7p p7n nbias vdd 0 preamp
-Cgp7 gp7 0 3f $ wire estimate
-Cgn7 gn7 0 3f $ wire estimate
-Cd7p d7p 0 3f $ wire estimate
-Cd7n d7n 0 3f $ wire estimate
-Cp7p p7p 0 4f $ wire estimate, DAC included
-Cp7n p7n 0 4f $ wire estimate, DAC included
-Xsw8 cali calb t8 t8 inp inn gp8 gn8 vdd 0 cal_switch
-Xdda8 gp8 gn8 t8 t8 d8p d8n nref vdd 0 dda
+Cp7p p7p 0 4f
+Cp7n p7n 0 4f
+Xin8 inp inn t8 t8 cali calb nref gp8 gn8 d8p d8n vdd 0 comparator_input
 Xpre8 d8p d8n p8p p8n nbias vdd 0 preamp
-Cgp8 gp8 0 3f $ wire estimate
-Cgn8 gn8 0 3f $ wire estimate
-Cd8p d8p 0 3f $ wire estimate
-Cd8n d8n 0 3f $ wire estimate
-Cp8p p8p 0 4f $ wire estimate, DAC included
-Cp8n p8n 0 4f $ wire estimate, DAC included
-Xsw9 cali calb t9 t7 inp_9 inn_9 gp9 gn9 vdd 0 cal_switch
-Xdda9 gp9 gn9 t9 t7 d9p d9n nref vdd 0 dda
+Cp8p p8p 0 4f
+Cp8n p8n 0 4f
+Xin9 inp_9 inn_9 t9 t7 cali calb nref gp9 gn9 d9p d9n vdd 0 comparator_input
 Xpre9 d9p d9n p9p p9n nbias vdd 0 preamp
-Cgp9 gp9 0 3f $ wire estimate
-Cgn9 gn9 0 3f $ wire estimate
-Cd9p d9p 0 3f $ wire estimate
-Cd9n d9n 0 3f $ wire estimate
-Cp9p p9p 0 4f $ wire estimate, DAC included
-Cp9n p9n 0 4f $ wire estimate, DAC included
-Xsw10 cali calb t10 t6 inp_10 inn_10 gp10 gn10 vdd 0 cal_switch
-Xdda10 gp10 gn10 t10 t6 d10p d10n nref vdd 0 dda
+Cp9p p9p 0 4f
+Cp9n p9n 0 4f
+Xin10 inp_10 inn_10 t10 t6 cali calb nref gp10 gn10 d10p d10n vdd 0 comparator_input
 Xpre10 d10p d10n p10p p10n nbias vdd 0 preamp
-Cgp10 gp10 0 3f $ wire estimate
-Cgn10 gn10 0 3f $ wire estimate
-Cd10p d10p 0 3f $ wire estimate
-Cd10n d10n 0 3f $ wire estimate
-Cp10p p10p 0 4f $ wire estimate, DAC included
-Cp10n p10n 0 4f $ wire estimate, DAC included
-Xsw11 cali calb t11 t5 inp_11 inn_11 gp11 gn11 vdd 0 cal_switch
-Xdda11 gp11 gn11 t11 t5 d11p d11n nref vdd 0 dda
+Cp10p p10p 0 4f
+Cp10n p10n 0 4f
+Xin11 inp_11 inn_11 t11 t5 cali calb nref gp11 gn11 d11p d11n vdd 0 comparator_input
 Xpre11 d11p d11n p11p p11n nbias vdd 0 preamp
-Cgp11 gp11 0 3f $ wire estimate
-Cgn11 gn11 0 3f $ wire estimate
-Cd11p d11p 0 3f $ wire estimate
-Cd11n d11n 0 3f $ wire estimate
-Cp11p p11p 0 4f $ wire estimate, DAC included
-Cp11n p11n 0 4f $ wire estimate, DAC included
-Xsw12 cali calb t12 t4 inp_12 inn_12 gp12 gn12 vdd 0 cal_switch
-Xdda12 gp12 gn12 t12 t4 d12p d12n nref vdd 0 dda
+Cp11p p11p 0 4f
+Cp11n p11n 0 4f
+Xin12 inp_12 inn_12 t12 t4 cali calb nref gp12 gn12 d12p d12n vdd 0 comparator_input
 Xpre12 d12p d12n p12p p12n nbias vdd 0 preamp
-Cgp12 gp12 0 3f $ wire estimate
-Cgn12 gn12 0 3f $ wire estimate
-Cd12p d12p 0 3f $ wire estimate
-Cd12n d12n 0 3f $ wire estimate
-Cp12p p12p 0 4f $ wire estimate, DAC included
-Cp12n p12n 0 4f $ wire estimate, DAC included
-Xsw13 cali calb t13 t3 inp_13 inn_13 gp13 gn13 vdd 0 cal_switch
-Xdda13 gp13 gn13 t13 t3 d13p d13n nref vdd 0 dda
+Cp12p p12p 0 4f
+Cp12n p12n 0 4f
+Xin13 inp_13 inn_13 t13 t3 cali calb nref gp13 gn13 d13p d13n vdd 0 comparator_input
 Xpre13 d13p d13n p13p p13n nbias vdd 0 preamp
-Cgp13 gp13 0 3f $ wire estimate
-Cgn13 gn13 0 3f $ wire estimate
-Cd13p d13p 0 3f $ wire estimate
-Cd13n d13n 0 3f $ wire estimate
-Cp13p p13p 0 4f $ wire estimate, DAC included
-Cp13n p13n 0 4f $ wire estimate, DAC included
-Xsw14 cali calb t14 t2 inp_14 inn_14 gp14 gn14 vdd 0 cal_switch
-Xdda14 gp14 gn14 t14 t2 d14p d14n nref vdd 0 dda
+Cp13p p13p 0 4f
+Cp13n p13n 0 4f
+Xin14 inp_14 inn_14 t14 t2 cali calb nref gp14 gn14 d14p d14n vdd 0 comparator_input
 Xpre14 d14p d14n p14p p14n nbias vdd 0 preamp
-Cgp14 gp14 0 3f $ wire estimate
-Cgn14 gn14 0 3f $ wire estimate
-Cd14p d14p 0 3f $ wire estimate
-Cd14n d14n 0 3f $ wire estimate
-Cp14p p14p 0 4f $ wire estimate, DAC included
-Cp14n p14n 0 4f $ wire estimate, DAC included
-Xsw15 cali calb t15 t1 inp_15 inn_15 gp15 gn15 vdd 0 cal_switch
-Xdda15 gp15 gn15 t15 t1 d15p d15n nref vdd 0 dda
+Cp14p p14p 0 4f
+Cp14n p14n 0 4f
+Xin15 inp_15 inn_15 t15 t1 cali calb nref gp15 gn15 d15p d15n vdd 0 comparator_input
 Xpre15 d15p d15n p15p p15n nbias vdd 0 preamp
-Cgp15 gp15 0 3f $ wire estimate
-Cgn15 gn15 0 3f $ wire estimate
-Cd15p d15p 0 3f $ wire estimate
-Cd15n d15n 0 3f $ wire estimate
-Cp15p p15p 0 4f $ wire estimate, DAC included
-Cp15n p15n 0 4f $ wire estimate, DAC included
+Cp15p p15p 0 4f
+Cp15n p15n 0 4f
 
 .csparam supply_level={vdd}
 

@@ -1,17 +1,23 @@
 * levcal4 comparator: input switch, DDA, three preamplifiers, trim DAC, StrongARM, SR latch
-.subckt comparator INP INN TAPP TAPN CAL CALB CLK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 NREF NBIAS OUT VDD VSS
 
-* input switches and tap switches on the signal gates, reference gates on the taps
+* input stage, also the input AC bench's load on the line
+.subckt comparator_input INP INN TAPP TAPN CAL CALB NREF GATEP GATEN OUTP OUTN VDD VSS
 Xcal CAL CALB TAPP TAPN INP INN GATEP GATEN VDD VSS cal_switch
 Cgatep GATEP VSS 3f $ wire estimate
 Cgaten GATEN VSS 3f $ wire estimate
 Ctapp TAPP VSS 5f $ wire estimate
 Ctapn TAPN VSS 5f $ wire estimate
+Xdda GATEP GATEN TAPP TAPN OUTP OUTN NREF VDD VSS dda
+Cd1p OUTP VSS 3f $ wire estimate
+Cd1n OUTN VSS 3f $ wire estimate
+.ends comparator_input
+
+.subckt comparator INP INN TAPP TAPN CAL CALB CLK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 NREF NBIAS OUT VDD VSS
+
+* input switches and tap switches on the signal gates, reference gates on the taps, DDA
+Xinput INP INN TAPP TAPN CAL CALB NREF GATEP GATEN D1P D1N VDD VSS comparator_input
 
 * amplifier chain
-Xdda GATEP GATEN TAPP TAPN D1P D1N NREF VDD VSS dda
-Cd1p D1P VSS 3f $ wire estimate
-Cd1n D1N VSS 3f $ wire estimate
 Xpre1 D1P D1N P1P P1N NBIAS VDD VSS preamp
 Xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CAL CALB P1P P1N NREF VDD VSS trim_dac
 Cp1p P1P VSS 4f $ wire estimate, DAC included

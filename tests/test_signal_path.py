@@ -1,5 +1,6 @@
 """Series elements between the input pins, the ladder taps and the DDA gates of the macro."""
 
+import re
 from pathlib import Path
 
 import pytest
@@ -131,7 +132,7 @@ def gate_devices(subcircuits, name, port):
 
 
 def dda_gates(subcircuits, pins, port):
-    """Gate net of every DDA device on port, by comparator instance path."""
+    """Gate net of every DDA device on port, by the instance path of the stage that holds the DDA."""
     devices = gate_devices(subcircuits, "dda", port)
     assert devices, f"no DDA gate on {port}"
     gates = {}
@@ -141,6 +142,14 @@ def dda_gates(subcircuits, pins, port):
             gates.setdefault(".".join(path[:-2]), set()).add(node)
     assert len(gates) == 15, f"{len(gates)} comparators with a DDA gate on {port}"
     return gates
+
+
+def comparator_of(stage):
+    """Comparator instance path and number of a stage path inside it."""
+    match = re.match(r"(.*?xcmp(\d+))(\.|$)", stage)
+    if not match:
+        raise ValueError(f"{stage} is not inside a comparator instance")
+    return match.group(1), int(match.group(2))
 
 
 def tap_devices(subcircuits, port):
@@ -168,7 +177,8 @@ def input_switch_only(subcircuits, pins):
     problems = []
     for side in ("inp", "inn"):
         pin = group(f"top.{side}")
-        for comparator, gates in sorted(dda_gates(subcircuits, pins, side).items()):
+        for stage, gates in sorted(dda_gates(subcircuits, pins, side).items()):
+            comparator, _ = comparator_of(stage)
             for gate in gates:
                 gate_group = group(gate)
                 if gate_group == pin:
@@ -177,7 +187,7 @@ def input_switch_only(subcircuits, pins):
                 bridging = {device for device, pair in ends.items() if set(pair) == {pin, gate_group}}
                 if not bridging:
                     problems.append(f"{comparator}: no input device joins the {side} line to its gate")
-                elif any(not device.startswith(f"{comparator}.xcal.") for device in bridging):
+                elif any(not device.startswith(f"{stage}.xcal.") for device in bridging):
                     problems.append(f"{comparator}: a channel outside its input switch joins {side} to its gate")
                 if pin in channel_reach(ends, gate_group, skip=bridging | switches):
                     problems.append(f"{comparator}: a channel other than the input switch joins {side} to its gate")
@@ -200,8 +210,8 @@ def taps_by_wire(subcircuits, pins):
     group = wire_groups(pins)
     problems = []
     for port, tap in (("refp", lambda k: k), ("refn", lambda k: 16 - k)):
-        for comparator, gates in dda_gates(subcircuits, pins, port).items():
-            k = int(comparator.rsplit("xcmp", 1)[1])
+        for stage, gates in dda_gates(subcircuits, pins, port).items():
+            comparator, k = comparator_of(stage)
             tap_group = group(ladder_tap(subcircuits, tap(k)))
             for gate in gates:
                 if group(gate) != tap_group:
@@ -217,11 +227,11 @@ def tap_switch_targets(subcircuits, pins):
     for port, tap_port, tap in (("inp", "tapp", lambda k: k), ("inn", "tapn", lambda k: 16 - k)):
         devices = tap_devices(subcircuits, tap_port)
         assert devices, f"no tap device on {tap_port} in cal_switch"
-        for comparator, gates in dda_gates(subcircuits, pins, port).items():
-            k = int(comparator.rsplit("xcmp", 1)[1])
+        for stage, gates in dda_gates(subcircuits, pins, port).items():
+            comparator, k = comparator_of(stage)
             wanted = {group(ladder_tap(subcircuits, tap(k)))} | {group(gate) for gate in gates}
             for device in devices:
-                instance = f"{comparator}.xcal.{device}"
+                instance = f"{stage}.xcal.{device}"
                 if instance not in ends or set(ends[instance]) != wanted:
                     problems.append(f"{comparator}: {device} does not join its {port} gate to tap {tap(k)}")
     return problems
@@ -263,7 +273,7 @@ def test_tap_switches_tie_each_gate_to_its_own_tap(macro):
 
 def test_a_series_element_after_the_input_switch_is_found(tmp_path):
     directory = copy_circuits(tmp_path)
-    plant(directory, "comparator.spice", ".ends comparator",
+    plant(directory, "comparator.spice", ".ends comparator_input",
           "XMS GATEP CALB GATEPS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15", "Xdda GATEP GATEN", "Xdda GATEPS GATEN")
     problems = input_switch_only(*load_macro(directory))
     assert len(problems) == 15
@@ -272,7 +282,7 @@ def test_a_series_element_after_the_input_switch_is_found(tmp_path):
 
 def test_a_channel_beside_the_input_switch_is_found(tmp_path):
     directory = copy_circuits(tmp_path)
-    plant(directory, "comparator.spice", ".ends comparator",
+    plant(directory, "comparator.spice", ".ends comparator_input",
           "XMB INN CALB GATEN VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15")
     problems = input_switch_only(*load_macro(directory))
     assert len(problems) == 15
@@ -281,7 +291,7 @@ def test_a_channel_beside_the_input_switch_is_found(tmp_path):
 
 def test_a_path_of_two_channels_beside_the_input_switch_is_found(tmp_path):
     directory = copy_circuits(tmp_path)
-    plant(directory, "comparator.spice", ".ends comparator",
+    plant(directory, "comparator.spice", ".ends comparator_input",
           "XMB1 INP CALB MIDDLE VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15\n"
           "XMB2 MIDDLE CALB GATEP VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15")
     problems = input_switch_only(*load_macro(directory))
@@ -291,7 +301,7 @@ def test_a_path_of_two_channels_beside_the_input_switch_is_found(tmp_path):
 
 def test_a_wire_past_the_input_switch_is_found(tmp_path):
     directory = copy_circuits(tmp_path)
-    plant(directory, "comparator.spice", ".ends comparator", old="Xdda GATEP GATEN", new="Xdda INP GATEN")
+    plant(directory, "comparator.spice", ".ends comparator_input", old="Xdda GATEP GATEN", new="Xdda INP GATEN")
     problems = input_switch_only(*load_macro(directory))
     assert len(problems) == 15
     assert all("gate is on the pin with no switch" in problem for problem in problems)
@@ -299,9 +309,9 @@ def test_a_wire_past_the_input_switch_is_found(tmp_path):
 
 def test_a_series_element_before_a_reference_gate_is_found(tmp_path):
     directory = copy_circuits(tmp_path)
-    plant(directory, "comparator.spice", ".ends comparator",
+    plant(directory, "comparator.spice", ".ends comparator_input",
           "XMS TAPP CALB TAPPS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15",
-          "GATEP GATEN TAPP TAPN D1P", "GATEP GATEN TAPPS TAPN D1P")
+          "Xdda GATEP GATEN TAPP TAPN OUTP", "Xdda GATEP GATEN TAPPS TAPN OUTP")
     problems = taps_by_wire(*load_macro(directory))
     assert len(problems) == 15
     assert all("refp gate is not on tap" in problem for problem in problems)
@@ -338,8 +348,15 @@ def test_a_missing_block_fails(tmp_path):
 
 def test_a_garbled_instance_fails(tmp_path):
     directory = copy_circuits(tmp_path)
-    plant(directory, "comparator.spice", ".ends comparator",
+    plant(directory, "comparator.spice", ".ends comparator_input",
           old="Xcal CAL CALB TAPP TAPN INP INN GATEP GATEN VDD VSS cal_switch",
           new="Xcal CAL CALB TAPP TAPN INP INN GATEP VDD VSS cal_switch")
     with pytest.raises(ValueError):
         load_macro(directory)
+
+
+def test_comparator_of_a_stage():
+    assert comparator_of("xarray.xcmp12.xinput") == ("xarray.xcmp12", 12)
+    assert comparator_of("xarray.xcmp3") == ("xarray.xcmp3", 3)
+    with pytest.raises(ValueError):
+        comparator_of("xarray.xinput")
