@@ -10,7 +10,7 @@ XLOOP VDD VSS VRT VRB NBIAS NREF NREF trim_ref_loop
 
 * reference resistor and sink
 XRT VRT X VSS sky130_fd_pr__res_high_po w=1 l=60 $ about 20 kOhm, 20 uA from a 0.4 V span
-XMN X NREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 4 uA/um at L=1, same L as every NREF mirror
+XMN X NREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 4 uA/um at L=1, same L as the DDA tails
 C1 X VSS 10f $ wire estimate
 
 * OTA, NMOS pair because the inputs sit at 1.05 V

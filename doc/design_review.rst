@@ -5,9 +5,10 @@ The plan was read against the specification before any circuit was drawn, by
 readings independent of the plan's writing. Each finding below is a failing
 case that was worked through by hand (one was simulated), with the fix that
 the design now carries and the test or run that covers it. Findings 11 to 15
-come from a second reading of the plan. Findings 16 and 20 to 23 come from a
+come from a second reading of the plan. Findings 16 to 23 come from a
 reading of the first cut's netlists, waveforms and run times, with a few of
-its runs repeated at finer time steps. A test marked *pending* is listed in
+its runs repeated at finer time steps, and of the change that the first cut
+brought to the plan. A test marked *pending* is listed in
 ``signoff/pending`` and does not run yet.
 
 .. list-table::
@@ -31,12 +32,14 @@ its runs repeated at finer time steps. A test marked *pending* is listed in
      - A transmission gate in series with the input passes 0.95 V with 86 kΩ
        at 1.62 V, ss, -40 °C, so the outer comparators see tens of MHz.
      - blocking
-     - No switch between INP and a DDA gate. The calibration switch sits on
-       the reference side, with a local MIM on each reference gate.
-     - Row ``input_bandwidth`` (``input_ac``, termination to the DDA gate of
-       comparator 1 at 1.05, 1.25 and 1.45 V, at least 2 GHz) and the test
-       ``tests/test_signal_path.py``. The residual in normal operation after
-       calibrating in CAL mode is measured by ``calibrate``.
+     - The first cut put the calibration switch on the reference side,
+       with a local MIM on each reference gate, and no switch between INP
+       and a DDA gate. Findings 17 and 18 replaced it: the input switch is
+       back in series with the signal gates, with its PMOS in its own n-well
+       on the input side, which passes 1.05 V with about a kilohm there.
+     - Row ``input_bandwidth`` (``input_ac``, termination to the DDA signal
+       gates through the switch at 1.05, 1.25 and 1.45 V, at least 2 GHz)
+       and the test ``tests/test_signal_path.py``.
    * - 3
      - With 0.1 mA a DDA pair and a 3 GHz pole the devices that fit give a
        pre-trim sigma near 14 mV, only 2.8 sigma of trim range.
@@ -104,10 +107,9 @@ its runs repeated at finer time steps. A test marked *pending* is listed in
        and the other only through the cal switch and its MIM, so the votes
        follow the data and the codes are arbitrary with no CAL_ERROR.
      - major
-     - Not fixed yet. The input must be idle during calibration, which the
-       datasheet states. A switch in series with the DDA signal gates would
-       need a boosted gate to keep finding 2 fixed.
-     - A calibrate case with live data on INP and INN, *pending*.
+     - Fixed by finding 17. No boosted gate is needed, because the input
+       PMOS sits in its own n-well (finding 18).
+     - Rows ``calibration_1010`` and ``calibration_pam4``, see finding 17.
    * - 12
      - A logic clock of 31.25 MHz or 15.625 MHz from the same PLL samples
        CLKDIV at one phase, so a running clock reads as stopped.
@@ -152,6 +154,39 @@ its runs repeated at finer time steps. A test marked *pending* is listed in
      - Rows ``converter_monotonic_tt`` and ``converter_monotonic``, the
        convergence runs in ``doc/convergence.md`` (``make convergence``),
        and the rows of finding 21.
+   * - 17
+     - With the reference gates tied to INP and INN through a switch and a
+       130 fF MIM, a reset while the far end sends ±400 mV data leaves each
+       reference gate at the line's average, so each pair sees the data and
+       the votes are data bits.
+     - major
+     - The calibration switch ties the comparator's inputs to its own taps.
+       Input switches in series with the signal gates open while CAL is
+       high, tap switches tie the signal gates to taps k and 16-k, and the
+       reference gates are wired to those taps.
+     - Rows ``calibration_1010`` (a ±400 mV 1010 pattern in step with CLK
+       during the whole calibration, logic clocked from CLKDIV, every
+       corner) and ``calibration_pam4`` (seeded random PAM4 symbols, tt).
+   * - 18
+     - An input PMOS whose n-well is tied to INP couples the live line onto
+       the held gate through its gate-side junction, about 0.4 of every edge,
+       which turns a 2 µm tap switch's votes into noise.
+     - major
+     - The well is switched, to the input side while CAL is low and to VDD
+       while CAL is high. The tap switches hold the gate with an R·C of at
+       most 0.2 ns at taps 1 and 15 at 1.62 V, ss, -40 °C.
+     - The live-link rows of finding 17, and ``cal_settle``.
+   * - 19
+     - At slow and cold only the input PMOS conducts, and its resistance
+       is 2.5 to 2.8 times higher at 1.05 V than at 1.45 V. Taken
+       single-ended, the delay change costs up to 28 mV at a near-Nyquist
+       slope.
+     - major
+     - A comparator sees the mean of its INP and INN path delays at its own
+       crossing. That mean must vary by at most 5 ps over the fifteen
+       comparators, and the model applies it as a time shift in the SNDR
+       run.
+     - Row ``input_delay_spread`` (``input_ac``, every corner).
    * - 20
      - The first cut's CI run spent about 15,000 CPU-seconds, over the
        12,600 s budget before the model, agreement, logic, flow, layout and

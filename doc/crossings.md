@@ -1,6 +1,6 @@
 # Corner crossings
 
-The sign-off corners hold process, supply, temperature and the passives together: tt, ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, resistors and capacitors low). The ranges of the specification also allow corners in between, where one effect no longer covers another. We ran each block's shortest testbench once at those crossings, outside CI, from the configuration runs/crossings.toml. It includes the locked specification table, repeats the project's benches and rows from signoff/levcal4.toml, and adds five corners of its own.
+The sign-off corners hold process, supply, temperature and the passives together: tt, ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, resistors and capacitors low). The ranges of the specification also allow corners in between, where one effect no longer covers another. We ran each block's shortest testbench once at those crossings, outside CI, from the configuration runs/crossings.toml. It includes the sign-off configuration, signoff/levcal4.toml, with its benches and rows, and adds five corners of its own.
 
 | Corner | Process | VDD (V) | Temperature (°C) | Resistors and capacitors | What it crosses |
 |---|---|---|---|---|---|
