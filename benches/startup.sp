@@ -53,7 +53,8 @@ foreach ramp 1e-6 1e-4
   let pre_ua = 1e6*pre[last]
   let dda_ua = 1e6*dda[last]
   echo "settle_ns = $&settle"
-  echo "ramp $ramp s: preamplifier tail copy $&pre_ua uA, DDA tail copy $&dda_ua uA"
+  echo "pre_tail_ua = $&pre_ua"
+  echo "dda_tail_ua = $&dda_ua"
 end
 .endc
 .end
