@@ -138,17 +138,17 @@ Every code is identical, and the residuals agree within 0.003 mV (0.001 steps), 
 
 The two live-line cases of the calibrate bench (`--line 1010` and `--line pam4`) run the same deck as the idle case with the line's pattern in the input sources, at the same largest step of 200 ps, and their finer runs take 20 ps (`--finer`, entries calibrate_1010 and calibrate_pam4 of runs/convergence.toml). Both run the nominal comparator.
 
-The finer runs were made with `make convergence CONVERGENCE=calibrate_1010 CORNERS=tt`, the same with `CORNERS=ss_cold` and `CORNERS=ff_hot`, and `make convergence CONVERGENCE=calibrate_pam4 CORNERS=tt`. The sign-off settings were run with `signoff sim -j 1 signoff/levcal4.toml calibrate_1010 calibrate_pam4 --corner tt` (the same codes and time points as an earlier run with `-j 2`) and `signoff sim -j 2 signoff/levcal4.toml calibrate_1010 --corner ss_cold,ff_hot`. The machine's load average was 6 to 9 on eight cores during these runs, so their CPU is high against the idle-line table above.
+With the calibration switch on the signal gates both cases pass, and the finer runs give the same code and the same residual within 0.002 mV. The sign-off settings were run with `signoff sim -j 4 signoff/levcal4.toml calibrate_1010 calibrate_pam4 --corner tt,ss_cold,ff_hot`, the finer ones with `make convergence CONVERGENCE=calibrate_1010 CORNERS=tt,ss_cold JOBS=2` and `make convergence CONVERGENCE=calibrate_pam4 CORNERS=tt`. The machine was shared with other runs, so the CPU figures are high.
 
-| Bench | Corner | Code, 200 ps / 20 ps | CAL_ERROR, 200 ps / 20 ps | Time points, 200 ps / 20 ps | CPU (s), 200 ps / 20 ps |
-|---|---|---|---|---|---|
-| calibrate_1010 | tt | 0 / 0 | high / high | 97707 / 181376 | 451 / 619 |
-| calibrate_1010 | ss_cold | 0 / 0 | high / high | 99820 / 177345 | 384 / 656 |
-| calibrate_1010 | ff_hot | 10 / 10 | low / low | 99489 / 186913 | 380 / 625 |
-| calibrate_pam4 | tt | 11 / 11 | low / low | 43453 / 88831 | 174 / 350 |
+| Bench | Corner | Code, 200 ps / 20 ps | Residual (mV), 200 ps / 20 ps | CPU (s), 200 ps / 20 ps |
+|---|---|---|---|---|
+| calibrate_1010 | tt | 16 / 16 | +1.1705 / +1.1710 | 357 / 587 |
+| calibrate_1010 | ss_cold | 16 / 16 | +1.0777 / +1.0788 | 374 / 590 |
+| calibrate_pam4 | tt | 16 / 16 | +1.1704 / +1.1712 | 182 / 306 |
 
-In this version both cases fail, either on CAL_ERROR or because the comparator's threshold lies outside the ±5 mV latch ramp (see the calibrate failure notes), so the bench prints no residual and the comparison covers the search's final code and CAL_ERROR only. It must be repeated with the residual once the calibration switch sits on the signal gates and these rows can pass. At ss_cold and ff_hot the 1010 case at 200 ps was timed from the ngspice process, and its CPU leaves out the bench's short operating-point deck and the Icarus build.
+The idle line gives +1.1703 mV at tt with the same comparator, so neither pattern moves the result by more than a microvolt at the sign-off step.
 
-On the 1010 line the sign-off step rejected 18743 of 97707 time points at tt, against 9951 of 181376 at 20 ps. We have not traced where the rejections fall.
+With the first cut's switch on the reference side both cases failed at both steps with the same codes (0 and 0 with CAL_ERROR on the 1010 line at tt and ss_cold, 10 and 10 at ff_hot, 11 and 11 on PAM4 at tt, against 16 on an idle line). On the 1010 line the sign-off step rejected 18743 of 97707 time points at tt, against 9951 of 181376 at 20 ps.
 
-The copy of the project with 0 V in place of the 1010 pattern (see the calibrate failure notes) also ran its finer run, `make convergence CONVERGENCE=calibrate_1010 CORNERS=tt` in the copy. It stopped at once with "Timestep too small" at 81.975 ns, the third falling edge of CLKDIV and the logic clock, naming the branch of the CLK source, which is still idle at that time. With CLKDIV moved 5 ps earlier it stopped at 81.97 ns. Run by hand under the same init for its first 300 ns, the deck stopped in the same place, and ran through once CLKDIV and the logic clock had 100 ps edges in place of 50 ps. Every run with the pattern on the line went through, at both steps. The bench keeps its 50 ps edges for now, because every figure above was made with them. When the rows can pass, the finer run must be repeated, and the edges changed if it stops.
+A copy of that version with 0 V in place of the 1010 pattern stopped at once in its finer run with "Timestep too small" at 81.975 ns, the third falling edge of CLKDIV and the logic clock, and ran through once CLKDIV and the logic clock had 100 ps edges in place of 50 ps. Every run with a pattern on the line went through at both steps, so the bench keeps its 50 ps edges.
+

@@ -86,4 +86,15 @@ The bench measures the residual with ramps that reach only ±5 mV around the tap
 
 To check that the bench's own CLKDIV timing is not the cause, we ran `signoff sim signoff/levcal4.toml calibrate_1010 --corner tt` on a copy of the project whose bench puts 0 V on the line in place of the 1010 pattern, with the logic still on CLKDIV. It ended at code 16 with +1.1704 mV (0.4729 steps) for 267 CPU-s, against code 16 and +1.1703 mV with the 100 MHz logic, so the logic clock and the shorter settle waits in CLKDIV cycles leave the idle result where it was.
 
-Both rows fail on this version, which is what they are for. The fix is the switch on the signal gates described in the levcal4 architecture, section "Offset trim and calibration", with the input switches open and the signal gates on their own taps while CAL is high. It is not in this version, and no circuit was changed for these runs.
+Both rows failed on the reference-side switch, which is what they are for. The fix is the switch on the signal gates (the cal_switch failure notes), with the input switches open and the signal gates on their own taps while CAL is high. With it, both cases end where the idle line does, at every corner (`signoff sim -j 4 signoff/levcal4.toml calibrate_1010 calibrate_pam4 --corner tt,ss_cold,ff_hot`):
+
+| Corner | Line | Code | Residual | CPU (s) |
+|---|---|---|---|---|
+| tt | 1010 | 16 | +1.1705 mV (0.473 steps) | 357 |
+| ss_cold | 1010 | 16 | +1.0777 mV (0.467 steps) | 374 |
+| ff_hot | 1010 | 16 | +1.3617 mV (0.495 steps) | 375 |
+| tt | PAM4 | 16 | +1.1704 mV (0.473 steps) | 182 |
+| ss_cold | PAM4 | 16 | +1.0783 mV (0.467 steps) | 160 |
+| ff_hot | PAM4 | 16 | +1.3615 mV (0.495 steps) | 147 |
+
+The PAM4 row holds at tt only; the other two corners ran because the command named them.
