@@ -8,7 +8,7 @@ All figures on this page come from transistor-level simulation of the schematic 
 
 ### Signal path
 
-The two 50 Ω termination resistors (res_generic_po, 10/10.3 µm) meet at a centre tap that a 20 kΩ res_high_po divider holds at (VRT+VRB)/2. With the reference at 1.45 and 1.05 V the input common mode is 1.25 V. The input pins go straight to the DDA gates of all fifteen comparators, with no switch in between, so the input bandwidth is set by wiring alone (55 GHz from the pins to comparator 1's gate at tt).
+The two 50 Ω termination resistors (res_generic_po, 10/10.3 µm) meet at a centre tap that a 20 kΩ res_high_po divider holds at (VRT+VRB)/2. With the reference at 1.45 and 1.05 V the input common mode is 1.25 V. The input pair runs along the fifteen comparators on metal 3 and enters at comparator 8. Each comparator's signal gates hang on it through that comparator's input switch, and the bandwidth from the pins to the signal gates of comparators 1 and 15 is at least 2.7 GHz at every corner (6.3 GHz at tt).
 
 The ladder has sixteen res_high_po segments of about 50 Ω, so it draws about 0.5 mA from the reference, and every tap carries a 0.5 pF MIM capacitor against latch kickback. Comparator k compares INP-INN with tap k minus tap 16-k, which is (k-8)·50 mV.
 
@@ -26,7 +26,7 @@ The trim DAC steers five binary-weighted NMOS currents (1 to 16 units of about 1
 
 Each DAC also has a centring unit, one more unit source of the LSB size and so worth half a step. While CAL is high it draws its current from the first preamplifier's negative output, which lowers the threshold by half a step, and while CAL is low it runs into VDD and has no differential effect. The search keeps the largest code whose threshold in CAL mode lies below zero, so after CAL falls the threshold lies within half a step of zero on either side. For example, a comparator whose CAL-mode threshold at code 13 is -1.2 mV ends at code 13 and sits at +0.05 mV in normal operation with a 2.5 mV step.
 
-The calibration switch sits on the reference side. With CAL low, transmission gates connect REFP and REFN to the comparator's taps. With CAL high they connect REFP to INP and REFN to INN, so both DDA pairs see zero and the latch output is the sign of the offset plus the trim. Each reference gate has a 130 fF MIM capacitor.
+The calibration switch sits on the DDA's signal gates, and the reference gates are wired to taps k and 16-k. With CAL low, an input switch joins each signal gate to its line. It is an 80/0.15 µm PMOS beside a 10/0.15 µm NMOS, and the PMOS has an n-well of its own that a small PMOS ties to the line side, so the device has no body effect at 1.05 V. With CAL high the input switches open, their wells go to VDD so that their junctions do not couple the line onto the held gates, and tap switches (a 20 µm PMOS in a switched well beside a 4 µm NMOS) tie the signal gate of pair A to tap k and that of pair B to tap 16-k. Each pair then sees one tap on both gates, and the latch output is the sign of the offset plus the trim whatever the line carries. The held gate settles to its tap with an R·C of 0.12 ns at tap 1 at ss_cold.
 
 ### Bias and trim reference
 
@@ -38,13 +38,15 @@ One clkbuf_16 drives the encoder flops and another a spine along the comparators
 
 ### Calibration
 
-After reset levcal4_cal checks that CLKDIV runs, waits for the bias, raises CAL and waits 80 ns for the reference gates. For each comparator in turn it runs a 5-bit successive-approximation search from code 16, with 4 settling cycles and 7 votes a bit through a two-flop synchronizer. The centring unit in the DAC puts the result within half a step of zero. It then drops CAL, waits another 80 ns and raises DONE. A search that ends at code 0 or 31, or a stopped sample clock, raises CAL_ERROR. With the default parameters the sequence takes about 1,200 cycles, 12 µs at 100 MHz.
+After reset levcal4_cal checks that CLKDIV runs, waits for the bias, raises CAL and waits 80 ns for the signal gates to settle on their taps. For each comparator in turn it runs a 5-bit successive-approximation search from code 16, with 4 settling cycles and 7 votes a bit through a two-flop synchronizer. The centring unit in the DAC puts the result within half a step of zero. It then drops CAL, waits another 80 ns and raises DONE. A search that ends at code 0 or 31, or a stopped sample clock, raises CAL_ERROR. With the default parameters the sequence takes about 1,200 cycles, 12 µs at 100 MHz.
 
 The stopped-clock check does not sample CLKDIV on the logic clock. CLKDIV clocks a flag flop that the logic clears, waits eight cycles for and reads through a synchronizer, which works for a logic clock at CLK/16 or any submultiple of it.
 
 ## Use
 
-The input must be idle, at the termination's common mode, while CAL is high. The reference gates follow INP and INN through the cal switch and its capacitor, so a live signal during calibration would be taken as offset. VRT and VRB must be 1.45 V and 1.05 V from a low-impedance reference.
+The input may carry data while CAL is high. A reset on a live link trims each comparator to its own offset, because the input switches are open and the signal gates sit on the comparator's own taps (the calibrate bench shows the same residual with a 1010 pattern or random PAM4 symbols on the line as with an idle line). VRT and VRB must be 1.45 V and 1.05 V from a low-impedance reference.
+
+The comparators do not see the input at the same instant. The mean of a comparator's INP and INN path delays at its own crossing is 14 ps longer at comparators 1 and 15 than at comparator 8 at tt, and 21 ps at ss_cold, against the 5 ps that the design allows. About 12 ps of it comes from the comparators' places on the input line and the rest from the input PMOS near its threshold at 1.05 V, slow and cold. On a near-Nyquist input this moves the outer thresholds by several millivolts, so it is listed as open.
 
 ## Plots
 
