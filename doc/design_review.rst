@@ -55,7 +55,9 @@ brought to the plan. A test marked *pending* is listed in
      - blocking
      - DDA tails from (VRT-VRB)/R_T, reference raised to 1.45 and 1.05 V.
      - Row ``dda_linear_range`` (``dda_range``, comparators 1 and 15, gain at
-       ±375 mV at least 80% of the gain at zero) at every corner.
+       ±375 mV at least 80% of the gain at zero) at every corner, and
+       ``dda_range`` and ``chain_ac`` at the crossings (doc/crossings.md,
+       ``make crossings``).
    * - 5
      - A series NMOS pass device in the trim reference needs a gate of
        1.54 V at 1.62 V, ss, -40 °C and puts the OTA in triode.
@@ -124,9 +126,10 @@ brought to the plan. A test marked *pending* is listed in
      - major
      - Settling waits after CAL rises and before DONE, sized from the slow,
        cold switch.
-     - Rows ``reference_settle_cal`` and ``reference_settle_done``
-       (``cal_settle``, against the 80 ns waits), and ``calibrate`` on
-       comparator 1 with the product's waits (row calibration).
+     - Rows ``gate_settle_cal`` and ``gate_settle_done`` (``cal_settle``,
+       the signal gates against their taps and back on the line, against the
+       80 ns waits), and ``calibrate`` on comparator 1 with the product's
+       waits (row calibration).
    * - 14
      - The yield model leaves out ladder mismatch and the offset change
        between calibration and normal operation, although its 7.5 mV budget
@@ -175,7 +178,8 @@ brought to the plan. A test marked *pending* is listed in
      - The well is switched, to the input side while CAL is low and to VDD
        while CAL is high. The tap switches hold the gate with an R·C of at
        most 0.2 ns at taps 1 and 15 at 1.62 V, ss, -40 °C.
-     - The live-link rows of finding 17, and ``cal_settle``.
+     - The live-link rows of finding 17, ``cal_settle``, and the held
+       gate's R·C printed by ``input_ac`` (0.12 ns at tap 1 at ss_cold).
    * - 19
      - At slow and cold only the input PMOS conducts, and its resistance
        is 2.5 to 2.8 times higher at 1.05 V than at 1.45 V. Taken
@@ -186,7 +190,10 @@ brought to the plan. A test marked *pending* is listed in
        crossing. That mean must vary by at most 5 ps over the fifteen
        comparators, and the model applies it as a time shift in the SNDR
        run.
-     - Row ``input_delay_spread`` (``input_ac``, every corner).
+     - Row ``input_delay_spread`` (``input_ac``, every corner), open: the
+       spread is 13.9, 21.0 and 12.6 ps at tt, ss_cold and ff_hot, of which
+       about 12 ps is the comparators' places on the input line. Three
+       widths of the input PMOS were tried (doc/failures/cal_switch.md).
    * - 20
      - The first cut's CI run spent about 15,000 CPU-seconds, over the
        12,600 s budget before the model, agreement, logic, flow, layout and
