@@ -6,9 +6,10 @@ levcal4 is a self-calibrating 4-bit, 500 MS/s flash ADC hard macro on SKY130 for
  VRT ─┬─ res_high_po ladder, 16 × 25 mV ─┬─ VRB        taps T1..T15, MIM decoupled
       └──── R_cm ── CT ── R_cm ──────────┘
  INP ─┬─ 50 Ω ── CT ── 50 Ω ─┬─ INN                    (res_generic_po)
-      ▼ (no switch)          ▼
+      ▼ input_line           ▼
  ┌──────────────────────── comparator k, k = 1..15 ──────────────────────────┐
- │ TAPP = T(k), TAPN = T(16-k) ─► cal_switch ─► reference gates             │
+ │ INP, INN ─► cal_switch ─► signal gates (CAL: gates to T(k), T(16-k))      │
+ │ reference gates wired to TAPP = T(k), TAPN = T(16-k)                      │
  │ DDA ─► preamp ─► preamp ─► preamp ─► StrongARM ─► SR latch ─► Qk         │
  │          ▲ trim_dac, TRIM[5k-1:5k-5], half-step centring unit on CAL     │
  └───────────────────────────────────────────────────────────────────────────┘
@@ -98,6 +99,8 @@ make converter      # set-up, then the converter bench at the typical corner
 make check          # set-up, the Python tests, the RTL build and the whole signoff run
 make convergence CONVERGENCE="converter memory" CORNERS=tt,ss_cold JOBS=2
                     # the latch-deciding benches again at a finer step, outside CI
+make crossings CROSSINGS="chain_ac resolve" JOBS=3
+                    # benches at the corner crossings of runs/crossings.toml, outside CI
 ```
 
 `make converter` prints the converter's codes present, code decreases, code-hop errors, latch decisions against the chain output, and power. `make check` is what CI runs (`.ci/run`), followed by the open items. While working on one block, `signoff sim signoff/levcal4.toml BENCH --corner tt` runs one bench at one corner.
@@ -110,13 +113,13 @@ make convergence CONVERGENCE="converter memory" CORNERS=tt,ss_cold JOBS=2
 | INP, INN | input | ±400 mV differential, common mode 1.25 V from the termination |
 | VRT, VRB | input | reference, 1.45 V and 1.05 V |
 | CLK | input | 500 MS/s sample clock, CMOS, rising edge samples |
-| CAL | input | ties every comparator's reference gates to INP and INN |
+| CAL | input | opens every comparator's input switches and ties its signal gates to its own taps |
 | TRIM[74:0] | input | comparator k (1 to 15) uses TRIM[5k-1:5k-5], offset binary, TRIM[5k-5] is its LSB |
 | THERM[14:0] | output | first-rank decisions, comparator k on THERM[k-1] |
 | CLKDIV | output | CLK/16 |
 | D[3:0] | output | Gray code, three cycles after the sampling edge |
 
-levcal4_cal (rtl/levcal4_cal.sv) has clk, rst_n, therm[14:0], clkdiv, cal, trim[74:0], done and cal_error with the same mapping. The input must be idle (at the termination's common mode) while CAL is high, because the reference gates follow INP and INN only slowly through the cal switch.
+levcal4_cal (rtl/levcal4_cal.sv) has clk, rst_n, therm[14:0], clkdiv, cal, trim[74:0], done and cal_error with the same mapping. The input may carry data while CAL is high.
 
 ## Layout of the repository
 
@@ -126,6 +129,6 @@ levcal4_cal (rtl/levcal4_cal.sv) has clk, rst_n, therm[14:0], clkdiv, cal, trim[
 | benches/ | ngspice decks and the command benches with their post-processing |
 | rtl/ | levcal4_cal |
 | signoff/ | levcal4.toml (benches, cells, project rows), the locked levcal4.limits.toml, pending |
-| runs/ | configurations for runs outside CI (time-step convergence) |
-| tests/ | pytest tests of the measurement code and of the netlists |
+| runs/ | configurations for runs outside CI (time-step convergence, corner crossings, the idle calibrate case on the nominal comparator) |
+| tests/ | pytest tests of the measurement code and of the netlists, and the planted faults (tests/faults/) |
 | doc/ | design review, datasheet, time-step convergence records, notes on design failures |
