@@ -73,7 +73,7 @@ The encoder has no testbench of its own that decodes. The clock tree bench insta
 
 ### latch_memory at ff_hot_rc_high
 
-Comparator 12's threshold right after one decision on a level 22 mV above it came out 1.0 mV higher than after a run of 0s (201.25 against 200.25 mV), against the 0.625 mV limit. A copy of the deck at half the time step gave the same thresholds. The DDA output at the latch edge is the same in both cases, while the third preamplifier's output is still about 40 mV low after the large swing, so the preamplifier chain has not recovered from overload when the latch fires. The preamplifier failure notes give the runs. This is not mended, because a change to the preamplifiers' recovery would have to be taken through the chain, resolve, trim, calibrate and converter rows at every corner again. It also concerns the converter's input history at 500 MS/s, so the model needs it.
+Comparator 12's threshold right after one decision on a level 22 mV above it came out 1.0 mV higher than after a run of 0s (201.25 against 200.25 mV), against the 0.625 mV limit. A copy of the deck at half the time step gave the same thresholds. The DDA output at the latch edge is the same in both cases, while the third preamplifier's output is still about 40 mV low after the large swing, so the preamplifier chain has not recovered from overload when the latch fires. The preamplifier failure notes give the runs. A later change to the preamplifier (narrow loads and a shorter second-stage pair, see the preamplifier failure notes) mends it. The same bench at this crossing now gives 0.0008 mV (`signoff sim -j 1 runs/crossings.toml memory --corner ff_hot_rc_high --out build/signoff/ch_cx_memory`). The table above still holds the earlier run, and the other benches were not run again at the crossings after that change.
 
 ### trim_step at ff_hot_1v62
 
