@@ -72,6 +72,8 @@ The table above was made before the bench centred its staircase from the source-
 
 At ff, 1.98 V, 85 °C with resistors and capacitors high, a copy of the crossing's deck at `tran 5p` gave the same thresholds as at 10 ps (200.2468, 200.2468 and 201.2468 mV, 234 against 134 CPU-s), so the 1.0 mV spread recorded there for the corner crossings is not a time-step effect.
 
+After the preamplifier's overload recovery was made faster, the three cases land on the same staircase level at every corner. At tt both settings give 200.15 mV for all three thresholds (`signoff sim signoff/levcal4.toml memory --corner tt`, 95 CPU-s, against `make convergence CONVERGENCE=memory CORNERS=tt JOBS=1`, 183 CPU-s with make and signoff). The finer run was not repeated at ss_cold and ff_hot.
+
 ## Resolve
 
 The resolve bench runs `tran 5p 16n`, and the finer run takes `tran 2.5p 16n` (`FINER_resolve`). The decision time moved by at most 0.32 ps against its 0.9 ns limit.

@@ -18,7 +18,7 @@ At this crossing the memory bench reads comparator 12's threshold 1.0 mV higher 
 
 The latch is not what remembers. In a copy of the deck with the DDA and third-preamplifier outputs saved, the DDA output at each latch edge was the same within 3 µV whether the cycle before sat at the far level or one step lower. The third preamplifier's output at the edge was about 40 mV lower after the far level (-48.0 against -7.8 mV at 200.0 mV in), and still rising by 18 mV in the last 100 ps. At the far level the chain is driven to +727 mV at its output, and it has not come back from that swing when the latch fires about 1.4 ns after the input moves. With a chain gain of about 35 the 40 mV is 1.1 mV at the input, as the thresholds show. The crossing combines a slow chain (res_high_po loads at res high, with the constant-gm tails at their lowest current, 106 µA a preamplifier in trim_ref_op, and 861 MHz in chain_ac) with the fast clock buffers of ff at 1.98 V, which fire the latch soonest after the input moves. At ss_cold the chain is slower still (732 MHz) but the latch fires later, and the spread there is 0.3 mV. At ff_hot, with res low, the chain reaches 1082 MHz and the spread is 0.
 
-The faster recovery described in the next section mends this. The same crossing run now gives 0.0008 mV, with all three thresholds at 200.15 mV (`signoff sim -j 1 runs/crossings.toml memory --corner ff_hot_rc_high --out build/signoff/ch_cx_memory`). At tt the spread is 0.0006 mV (`signoff sim signoff/levcal4.toml memory --corner tt --out build/signoff/ch_memory_tt`). Both figures are below the staircase's resolution, so the bench now declares spread_mv as printed in mV. The other two crossings and the memory bench at ss_cold and ff_hot were not run again.
+The faster recovery described in the next section mends this. The same crossing run now gives 0.0008 mV, with all three thresholds at 200.15 mV (`signoff sim -j 1 runs/crossings.toml memory --corner ff_hot_rc_high --out build/signoff/ch_cx_memory`). At tt, ss_cold and ff_hot the spread is 0.0006 mV, where ss_cold had 0.30 mV before (`signoff sim -j 2 signoff/levcal4.toml memory --corner tt,ss_cold,ff_hot`). Every such figure is far below the staircase's 0.1 mV step, so the bench now declares spread_mv as printed in mV. The other two crossings were not run again.
 
 ## Slow overload recovery after a full-scale hop
 
@@ -67,4 +67,4 @@ The rows the change can move, from `signoff sim -j 3 signoff/levcal4.toml BENCH 
 | trim_range (sigma) | ≥ 4 | 5.45 to 6.44 | 5.73 to 6.92 | 5.38 to 6.25 | 5.27 |
 | trim_map_target (mV) | 30 to 45 | 38.5 | | | 39.1 |
 | trim_map_others (mV) | ≤ 1.25 | 0.004 | | | 0.006 |
-| latch_memory (mV) | ≤ 0.625 | 0.0006 | | | 0.30 |
+| latch_memory (mV) | ≤ 0.625 | 0.0006 | 0.0006 | 0.0006 | 0.30 |
