@@ -36,8 +36,8 @@ To see where the time goes, we put comparator 15 alone behind the termination an
 
 | Change, same single-comparator deck | tt (ps) | ff_hot (ps) | ss_cold (ps) | Cost |
 |---|---|---|---|---|
-| first cut | 1258 | 1202 | 1315 | offset sigma 5.83 to 7.58 mV at tt |
-| currents and widths ×1.25, loads ÷1.25, trim unit ×1.25 | 1196 | 1156 | | 4.4 mW more at tt, trim DAC resized |
+| previous preamplifier | 1258 | 1202 | 1315 | offset sigma 5.83 to 7.58 mV at tt |
+| currents and widths ×1.25, loads ÷1.25, trim unit ×1.25 | 1196 | 1156 | | about 4.4 mW more at tt (estimated), trim DAC resized |
 | second-stage and feedback pairs at L = 0.25, W/L kept | 1065 | 1008 | | offset sigma 8.05 to 10.82 mV at tt, trim_range 3.99 (limit 4) |
 | second-stage pair 2/0.25 only | 1084 | 1026 | 1145 | offset sigma 6.28 to 8.15 mV at tt |
 | loads 1.41 µm wide, same resistance | 1097 | | | |
@@ -56,7 +56,7 @@ The preamplifier now uses 0.69/10.52 µm loads (5.1 kΩ, as before) and a 3/0.35
 
 The rows the change can move, from `signoff sim -j 3 signoff/levcal4.toml BENCH --corner tt,ss_cold,ff_hot` (trim one corner at a time):
 
-| Row | Limit | tt | ss_cold | ff_hot | First cut, worst |
+| Row | Limit | tt | ss_cold | ff_hot | Before, worst |
 |---|---|---|---|---|---|
 | chain_gain (dB) | ≥ 26 | 30.56 | 31.96 | 28.98 | 28.46 |
 | chain_bandwidth (MHz) | ≥ 500 | 1098 | 909 | 1293 | 732 |
@@ -68,3 +68,6 @@ The rows the change can move, from `signoff sim -j 3 signoff/levcal4.toml BENCH 
 | trim_map_target (mV) | 30 to 45 | 38.5 | | | 39.1 |
 | trim_map_others (mV) | ≤ 1.25 | 0.004 | | | 0.006 |
 | latch_memory (mV) | ≤ 0.625 | 0.0006 | 0.0006 | 0.0006 | 0.30 |
+| calibration (steps), 3 samples | ≤ 1 | 0.007 to 0.27 | | | 0.46 |
+
+The calibrated codes at tt are 12, 11 and 17. The CPU (user and system, every corner together) was 6 s for chain_ac, 36 s for resolve, 26 s for dda_range, 42 s for trim_map, 95 s for memory at tt and 172 s at ss_cold and ff_hot, and 122 to 132 s for each calibrate sample. The trim runs were not timed (about 4 minutes of wall time a corner with two workers). The other rows that share these cells (bias_startup, trim_reference_stability, trim_ref_saturation, input_bandwidth, gate_settle_cal, gate_settle_done) stay met at the three corners. input_delay_spread stays missed at 12.6 to 21.0 ps, as before, because it comes from the input line and switch.
