@@ -40,9 +40,9 @@ To see where the time goes, we put comparator 15 alone behind the termination an
 | currents and widths ×1.25, loads ÷1.25, trim unit ×1.25 | 1196 | 1156 | | about 4.4 mW more at tt (estimated), trim DAC resized |
 | second-stage and feedback pairs at L = 0.25, W/L kept | 1065 | 1008 | | offset sigma 8.05 to 10.82 mV at tt, trim_range 3.99 (limit 4) |
 | second-stage pair 2/0.25 only | 1084 | 1026 | 1145 | offset sigma 6.28 to 8.15 mV at tt |
-| loads 1.41 µm wide, same resistance | 1097 | | | |
+| loads 1.41 µm wide, same resistance | 1097 | 1073 | | |
 | loads 0.69 µm wide, same resistance | 1058 | 1044 | 1077 | |
-| loads 0.69 µm wide and second-stage pair 3/0.35 | 947 | 935 | | offset sigma 6.26 to 7.33 mV at tt |
+| loads 0.69 µm wide and second-stage pair 3/0.35 | 947 | 935 | 967 | offset sigma 6.26 to 7.33 mV at tt |
 
 Scaling every current by 1.25 changes little, because the node capacitance scales with the devices. The offset figures are from `signoff sim signoff/levcal4.toml trim --corner tt` on each variant. A short feedback pair costs most of the offset, because its mismatch enters the X node directly, so it stays at 1/0.5. The load resistors cost little in offset. A pair of 0.69/10.52 µm res_high_po differs by about 1.1 % (sigma), which at I/gm1 of about 90 mV is about 1 mV at the input of the first preamplifier, against 0.2 mV with the 2.85/47 µm loads.
 
