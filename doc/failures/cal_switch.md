@@ -58,3 +58,22 @@ A wider switch lowers the switch's own term but hangs more capacitance on the li
 ## Operating points of the input AC bench
 
 The bench runs 20 operating points (three bandwidth levels, fifteen crossings and the two held-gate runs), and each of them needs gmin stepping. The references alone (bias and trim reference) fail every homotopy and fall back to a transient operating point. With `rshunt=1e12` they converge directly, but the fifteen switches with their own wells still need gmin stepping. The bench therefore keeps the first cut's `noopiter gminfactor=3` on KLU. The run folders of that command, rerun alone under the same init, took 13.6 s at tt, 21.2 s at ss_cold and 12.8 s at ff_hot of CPU (user and system time of ngspice). The first cut's bench on the whole comparator array took 14 to 34 s of wall time a corner in the CI run.
+
+## Code hops
+
+With the switch in the signal path, the converter at tt (`signoff sim signoff/levcal4.toml converter --corner tt --out build/signoff/sw_converter`, 2,300 CPU-seconds) read 16 codes with no decrease on the ramp and drew 31.9 mW, but read 4 of its 24 hop codes wrong and counted 1 of 743 latch decisions against the chain. Every wrong code follows one of the largest hops (+400 to -225 mV, -375 to +375 mV, +375 to -375 mV and -375 to +225 mV) and is one code short of the new level. The decision counted against the chain is comparator 12 after a 450 mV hop. Its chain output was still at -49 mV when the latch clock rose, and the latch followed it through zero during its integration and decided 1, which was right for the input.
+
+To find the margin, we ran the converter deck's own netlist by hand with only its hop segment (20 ns at +400 mV, then the same 24 levels, `tran 100p 76n`). At tt this gave exactly the 4 wrong codes of the full run. The table gives the wrong codes and, after the hop from -375 to +375 mV, the time from the level change to the zero crossing of comparator 15's chain output and to its latch clock.
+
+| Switch | Corner | Wrong hop codes | Chain crossing (ps) | Latch clock (ps) |
+|---|---|---|---|---|
+| first cut (reference side) | tt | 0 | 1167 | 1203 |
+| 80/10 µm (this design) | tt | 4 | 1280 | 1211 |
+| 40/10 µm | tt | 1 | 1242 | 1211 |
+| 80/10 µm (this design) | ss_cold | 0 | 1288 | 1418 |
+| 40/10 µm | ss_cold | 0 | 1252 | 1418 |
+| first cut (reference side) | ff_hot | 0 | 1106 | 1140 |
+| 80/10 µm (this design) | ff_hot | 2 | 1219 | 1142 |
+| 40/10 µm | ff_hot | 1 | 1181 | 1141 |
+
+The first cut's chain crossed only 36 ps (tt) and 34 ps (ff_hot) before the latch clock after a full-scale hop. The series switch adds 75 ps (40 µm) to 113 ps (80 µm), mostly as the load that fifteen closed switches hang on the line (each one carries its channel and its gate node), seen through the 25 Ω of the source and the termination. At ss_cold the clock tree is slower too, and the sampling edge comes 1.42 ns after the level change, so the hops pass. At tt and ff_hot it comes 1.21 and 1.14 ns after. The smallest width that keeps 2 GHz at ss_cold, about 40 µm (2.13 GHz), still reads one hop code wrong at tt and at ff_hot. So we kept 80 µm, which leaves the bandwidth row 0.69 GHz of margin at ss_cold. The hop row needs a faster chain or less load on the line, as for the delay spread.
