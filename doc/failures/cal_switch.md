@@ -76,4 +76,4 @@ To find the margin, we ran the converter deck's own netlist by hand with only it
 | 80/10 µm (this design) | ff_hot | 2 | 1219 | 1142 |
 | 40/10 µm | ff_hot | 1 | 1181 | 1141 |
 
-The first cut's chain crossed only 36 ps (tt) and 34 ps (ff_hot) before the latch clock after a full-scale hop. The series switch adds 75 ps (40 µm) to 113 ps (80 µm), mostly as the load that fifteen closed switches hang on the line (each one carries its channel and its gate node), seen through the 25 Ω of the source and the termination. At ss_cold the clock tree is slower too, and the sampling edge comes 1.42 ns after the level change, so the hops pass. At tt and ff_hot it comes 1.21 and 1.14 ns after. The smallest width that keeps 2 GHz at ss_cold, about 40 µm (2.13 GHz), still reads one hop code wrong at tt and at ff_hot. So we kept 80 µm, which leaves the bandwidth row 0.69 GHz of margin at ss_cold. The hop row needs a faster chain or less load on the line, as for the delay spread.
+The first cut's chain crossed only 36 ps (tt) and 34 ps (ff_hot) before the latch clock after a full-scale hop. The series switch delays that crossing by 75 ps at 40 µm and by 113 ps at 80 µm. The delay grows with the width, which points at the load that fifteen closed switches hang on the line (each carries its channel and its gate node), seen through the 25 Ω of the source and the termination. At ss_cold the clock tree is slower too, and the sampling edge comes 1.42 ns after the level change, so the hops pass. At tt and ff_hot it comes 1.21 and 1.14 ns after. The smallest width that keeps 2 GHz at ss_cold, about 40 µm (2.13 GHz in a hand run of the input AC bench's netlist), still reads one hop code wrong at tt and at ff_hot. So we kept 80 µm, which leaves the bandwidth row 0.69 GHz of margin at ss_cold. The hop row needs a faster chain or less load on the line, as for the delay spread.
