@@ -8,7 +8,7 @@ The first cut left the signal gates on the line and put the switch on the refere
 
 ## Input well
 
-A PMOS with its n-well on VDD passes 1.05 V at 1.62 V, ss, -40 °C only with kilohms, because of 0.57 V of body bias. The input PMOS therefore has its own n-well. With CAL low, a small PMOS ties that well to the line side of the switch, so the device has no body effect. If the well stayed on the line with CAL high, its junctions would couple the line onto the held gate. For a 20 µm device that is about 14 fF of gate-side junction against about 35 fF on the gate, so about 0.4 of every line edge (320 mV on a full PAM4 swing, 128 trim steps), which a 2 µm tap switch would restore only within about half a symbol. The search would then vote on the data again. With CAL high a second PMOS, in the VDD well, moves the well to VDD. The tap switch PMOS has the mirror arrangement: its well is on the tap with CAL high, and on VDD with CAL low, so its gate-side junction never forward-biases while the gate follows the line.
+A PMOS with its n-well on VDD passes 1.05 V at 1.62 V, ss, -40 °C only with kilohms, because of 0.57 V of body bias. The input PMOS therefore has its own n-well. With CAL low, a small PMOS ties that well to the line side of the switch, so the device has no body effect. If the well stayed on the line with CAL high, its junctions would couple the line onto the held gate. For a 20 µm device that is about 14 fF of gate-side junction against about 35 fF on the gate, so about 0.4 of every line edge (320 mV on a full PAM4 swing, 128 trim steps), which a 2 µm tap switch would restore only within about half a symbol. The search would then vote on the data again. With CAL high a second PMOS, in the VDD well, moves the well to VDD. The tap switch PMOS has the mirror arrangement: its well is on the tap with CAL high, and on VDD with CAL low, so its gate-side junction never forward-biases while the gate follows the line. The coupling that is left with the wells switched, and calibration on a live line, have not been simulated with this switch yet.
 
 ## Sizes
 
