@@ -8,7 +8,7 @@ The first cut left the signal gates on the line and put the switch on the refere
 
 ## Input well
 
-A PMOS with its n-well on VDD passes 1.05 V at 1.62 V, ss, -40 °C only with kilohms, because of 0.57 V of body bias. The input PMOS therefore has its own n-well. With CAL low, a small PMOS ties that well to the line side of the switch, so the device has no body effect. If the well stayed on the line with CAL high, its junctions would couple the line onto the held gate. For a 20 µm device that is about 14 fF of gate-side junction against about 35 fF on the gate, so about 0.4 of every line edge (320 mV on a full PAM4 swing, 128 trim steps), which a 2 µm tap switch would restore only within about half a symbol. The search would then vote on the data again. With CAL high a second PMOS, in the VDD well, moves the well to VDD. The tap switch PMOS has the mirror arrangement: its well is on the tap with CAL high, and on VDD with CAL low, so its gate-side junction never forward-biases while the gate follows the line. The coupling that is left with the wells switched, and calibration on a live line, have not been simulated with this switch yet.
+A PMOS with its n-well on VDD passes 1.05 V at 1.62 V, ss, -40 °C only with kilohms, because of 0.57 V of body bias. The input PMOS therefore has its own n-well. With CAL low, a small PMOS ties that well to the line side of the switch, so the device has no body effect. If the well stayed on the line with CAL high, its junctions would couple the line onto the held gate. For a 20 µm device that is about 14 fF of gate-side junction against about 35 fF on the gate, so about 0.4 of every line edge (320 mV on a full PAM4 swing, 128 trim steps), which a 2 µm tap switch would restore only within about half a symbol. The search would then vote on the data again. With CAL high a second PMOS, in the VDD well, moves the well to VDD. The tap switch PMOS has the mirror arrangement: its well is on the tap with CAL high, and on VDD with CAL low, so its gate-side junction never forward-biases while the gate follows the line. With the wells switched, the calibrate bench ends at the same code and within a microvolt of the same residual with a 1010 pattern or random PAM4 symbols on the line as with an idle line, at every corner (the calibrate failure notes).
 
 ## Sizes
 
@@ -76,4 +76,6 @@ To find the margin, we ran the converter deck's own netlist by hand with only it
 | 80/10 µm (this design) | ff_hot | 2 | 1219 | 1142 |
 | 40/10 µm | ff_hot | 1 | 1181 | 1141 |
 
-The first cut's chain crossed only 36 ps (tt) and 34 ps (ff_hot) before the latch clock after a full-scale hop. The series switch delays that crossing by 75 ps at 40 µm and by 113 ps at 80 µm. The delay grows with the width, which points at the load that fifteen closed switches hang on the line (each carries its channel and its gate node), seen through the 25 Ω of the source and the termination. At ss_cold the clock tree is slower too, and the sampling edge comes 1.42 ns after the level change, so the hops pass. At tt and ff_hot it comes 1.21 and 1.14 ns after. The smallest width that keeps 2 GHz at ss_cold, about 40 µm (2.13 GHz in a hand run of the input AC bench's netlist), still reads one hop code wrong at tt and at ff_hot. So we kept 80 µm, which leaves the bandwidth row 0.69 GHz of margin at ss_cold. The hop row needs a faster chain or less load on the line, as for the delay spread.
+The first cut's chain crossed only 36 ps (tt) and 34 ps (ff_hot) before the latch clock after a full-scale hop. The series switch delays that crossing by 75 ps at 40 µm and by 113 ps at 80 µm. The delay grows with the width, which points at the load that fifteen closed switches hang on the line (each carries its channel and its gate node), seen through the 25 Ω of the source and the termination. At ss_cold the clock tree is slower too, and the sampling edge comes 1.42 ns after the level change, so the hops pass. At tt and ff_hot it comes 1.21 and 1.14 ns after. The smallest width that keeps 2 GHz at ss_cold, about 40 µm (2.13 GHz in a hand run of the input AC bench's netlist), still reads one hop code wrong at tt and at ff_hot. So we kept 80 µm, which leaves the bandwidth row 0.69 GHz of margin at ss_cold, and made the chain recover faster instead.
+
+The fix is in the preamplifier (the preamplifier failure notes): load resistors of the same value but a quarter of the width, and a shorter second-stage pair, take about 300 ps off the chain's recovery after a full-scale hop. With the 80 µm switch the hop deck then reads every code right at tt, ss_cold and ff_hot, with comparator 15's chain crossing 241, 423 and 184 ps ahead of the latch clock.
