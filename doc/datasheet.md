@@ -18,7 +18,7 @@ Each comparator is a differential-difference amplifier (DDA), three second-order
 
 The DDA has two source-degenerated NMOS pairs, INP against REFP and INN against REFN, whose drain currents add in 2.7 kΩ res_high_po loads. Its tails mirror NREF, so the tail current times any res_high_po resistor is a fixed share of VRT-VRB, and the linear range holds over corners. Its gain is about 0.9.
 
-Each preamplifier is a two-stage differential amplifier with a feedback pair from the output back to the first stage's loads. With equal time constants and gm2·gmf·RL1·RL2 = 1 the damping is 1/√2, and the stage reaches about 1.5 GHz at tt. The tails mirror NBIAS from a constant-gm reference whose resistor is also res_high_po, which keeps gm·R and so the gain steady over corners.
+Each preamplifier is a two-stage differential amplifier with a feedback pair from the output back to the first stage's loads. With equal time constants and gm2·gmf·RL1·RL2 = 1 the damping is 1/√2, and the whole chain from the DDA input reaches about 1.1 GHz at tt. The 5.1 kΩ loads are narrow res_high_po strips (0.69 µm) and the second-stage pair is short (3/0.35 µm), which keeps the capacitance of the internal nodes low. A full-scale input step drives every stage to its full swing, and the chain must come back from it within a clock period, so its recovery sets the settling after a code hop more than its small-signal bandwidth does. The tails mirror NBIAS from a constant-gm reference whose resistor is also res_high_po, which keeps gm·R and so the gain steady over corners.
 
 The StrongARM latch samples the third preamplifier on the rising edge of CLK. Its two regenerative nodes drive equal inverters, and those drive a NOR SR latch that holds the decision while CLK is low. The inverters keep the load on the two nodes equal whatever the latch holds.
 
