@@ -70,4 +70,14 @@ The rows the change can move, from `signoff sim -j 3 signoff/levcal4.toml BENCH 
 | latch_memory (mV) | ≤ 0.625 | 0.0006 | 0.0006 | 0.0006 | 0.30 |
 | calibration (steps), 3 samples | ≤ 1 | 0.007 to 0.27 | | | 0.46 |
 
+The full converter bench agrees with the hop deck (`signoff sim -j 3 signoff/levcal4.toml converter --corner tt,ss_cold,ff_hot --out build/signoff/ch_converter`, 5884 CPU-s for the three corners):
+
+| Corner | Codes present | Monotonic errors | Hop codes wrong | Latch decisions against the chain | Power (mW) |
+|---|---|---|---|---|---|
+| tt | 16 | 0 | 0 of 24 | 0 of 744 | 31.89 |
+| ss_cold | 16 | 0 | 0 of 24 | 0 of 743 | 21.21 |
+| ff_hot | 16 | 0 | 0 of 24 | 0 of 744 | 49.10 |
+
+The power limit is stated at tt only. That run's summary still lists the power row as missed at ff_hot, although the row's corners are tt alone.
+
 The calibrated codes at tt are 12, 11 and 17. The CPU (user and system, every corner together) was 6 s for chain_ac, 36 s for resolve, 26 s for dda_range, 42 s for trim_map, 95 s for memory at tt and 172 s at ss_cold and ff_hot, and 122 to 132 s for each calibrate sample. The trim runs were not timed (about 4 minutes of wall time a corner with two workers). The other rows that share these cells (bias_startup, trim_reference_stability, trim_ref_saturation, input_bandwidth, gate_settle_cal, gate_settle_done) stay met at the three corners. input_delay_spread stays missed at 12.6 to 21.0 ps, as before, because it comes from the input line and switch.
