@@ -73,7 +73,18 @@ The encoder has no testbench of its own that decodes. The clock tree bench insta
 
 ### latch_memory at ff_hot_rc_high
 
-Comparator 12's threshold right after one decision on a level 22 mV above it came out 1.0 mV higher than after a run of 0s (201.25 against 200.25 mV), against the 0.625 mV limit. A copy of the deck at half the time step gave the same thresholds. The DDA output at the latch edge is the same in both cases, while the third preamplifier's output is still about 40 mV low after the large swing, so the preamplifier chain has not recovered from overload when the latch fires. The preamplifier failure notes give the runs. A later change to the preamplifier (narrow loads and a shorter second-stage pair, see the preamplifier failure notes) mends it. The same bench at this crossing now gives 0.0008 mV (`signoff sim -j 1 runs/crossings.toml memory --corner ff_hot_rc_high --out build/signoff/ch_cx_memory`). The table above still holds the earlier run, and the other benches were not run again at the crossings after that change.
+Comparator 12's threshold right after one decision on a level 22 mV above it came out 1.0 mV higher than after a run of 0s (201.25 against 200.25 mV), against the 0.625 mV limit. A copy of the deck at half the time step gave the same thresholds. The DDA output at the latch edge is the same in both cases, while the third preamplifier's output is still about 40 mV low after the large swing, so the preamplifier chain has not recovered from overload when the latch fires. The preamplifier failure notes give the runs. A later change to the preamplifier (narrow loads and a shorter second-stage pair, see the preamplifier failure notes) mends it. The table above still holds the earlier runs. After the change we ran the benches that the preamplifier can move at the three crossings again (`signoff sim -j 3 runs/crossings.toml BENCH --corner ff_hot_1v62,ss_cold_rc_low,ff_hot_rc_high`), and every row is met:
+
+| Row | ff_hot_1v62 | ss_cold_rc_low | ff_hot_rc_high | CPU (s) |
+|---|---|---|---|---|
+| latch_memory (mV) | 0.0005 | 0.10 | 0.0008 | 391 |
+| chain_gain (dB) | 26.88 | 29.68 | 31.63 | 7 |
+| chain_bandwidth (MHz) | 1166 | 1159 | 1080 | |
+| chain_peaking (dB) | 0 | 0 | 0 | |
+| resolve_time (ns) | 0.350 | 0.497 | 0.270 | 37 |
+| dda_linear_range | 0.814 to 0.835 | 0.826 to 0.838 | 0.821 to 0.836 | 24 |
+
+The trim, calibrate and converter benches were not run again at the crossings.
 
 ### trim_step at ff_hot_1v62
 
