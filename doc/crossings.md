@@ -73,7 +73,7 @@ The encoder has no testbench of its own that decodes. The clock tree bench insta
 
 ### latch_memory at ff_hot_rc_high
 
-Comparator 12's threshold right after one decision on a level 22 mV above it came out 1.0 mV higher than after a run of 0s (201.25 against 200.25 mV), against the 0.625 mV limit. A copy of the deck at half the time step gave the same thresholds. The DDA output at the latch edge is the same in both cases, while the third preamplifier's output is still about 40 mV low after the large swing, so the preamplifier chain has not recovered from overload when the latch fires. The preamplifier failure notes give the runs. A later change to the preamplifier (narrow loads and a shorter second-stage pair, see the preamplifier failure notes) mends it. The table above still holds the earlier runs. After the change we ran the benches that the preamplifier can move at the three crossings again (`signoff sim -j 3 runs/crossings.toml BENCH --corner ff_hot_1v62,ss_cold_rc_low,ff_hot_rc_high`), and every row is met:
+Comparator 12's threshold right after one decision on a level 22 mV above it came out 1.0 mV higher than after a run of 0s (201.25 against 200.25 mV), against the 0.625 mV limit. A copy of the deck at half the time step gave the same thresholds. The DDA output at the latch edge is the same in both cases, while the third preamplifier's output is still about 40 mV low after the large swing, so the preamplifier chain has not recovered from overload when the latch fires. The preamplifier failure notes give the runs. A later change to the preamplifier (narrow loads and a shorter second-stage pair, see the preamplifier failure notes) mends it. The table above still holds the earlier runs. After the change we ran the benches that the preamplifier can move at the three crossings again (`signoff sim -j 3 runs/crossings.toml BENCH --corner ff_hot_1v62,ss_cold_rc_low,ff_hot_rc_high`), and these rows are met:
 
 | Row | ff_hot_1v62 | ss_cold_rc_low | ff_hot_rc_high | CPU (s) |
 |---|---|---|---|---|
@@ -84,7 +84,7 @@ Comparator 12's threshold right after one decision on a level 22 mV above it cam
 | resolve_time (ns) | 0.350 | 0.497 | 0.270 | 37 |
 | dda_linear_range | 0.814 to 0.835 | 0.826 to 0.838 | 0.821 to 0.836 | 24 |
 
-The trim, calibrate and converter benches were not run again at the crossings.
+The trim bench at ff_hot_1v62 alone gives a step of 3.05 to 3.08 mV (3.20 to 3.23 before), so that miss remains, and trim_range 6.23 to 7.39 (290 CPU-s). The calibrate and converter benches and the trim bench at the other two crossings were not run again.
 
 ### trim_step at ff_hot_1v62
 
