@@ -21,80 +21,70 @@ make crossings CROSSINGS="resolve memory clock_tree converter" CROSSING_CORNERS=
 
 The first line runs the benches of every block at the three crossings of supply and passives, one bench after the other, each into build/signoff/cx_BENCH.CORNERS. `make crossings` prints the CPU time of each bench over its corners (user and system time of `signoff sim` and its ngspice runs). A missed row does not stop the benches after it, but the target then fails. signoff sim takes at least two mismatch samples, so the calibrate bench runs two samples a corner where one would do.
 
-The figures below came from these runs of the committed benches, in pieces so that at most three ngspice runs went at once.
+The crossings were run twice. The first pass ran on the first cut (calibration switch on the reference side, the first preamplifier) and found two misses and one stop, described under "Misses and mends" below. The table gives the second pass, on the design as it now stands (switch on the signal gates, preamplifier with narrow loads), for every bench that the two changes can move. The bias, the trim reference and the clock tree did not change, so their figures come from the first pass. Each line names its command. Several of these ran at low priority beside the CI run, so their CPU is an upper bound.
 
 | Bench | Corners | Command |
 |---|---|---|
-| startup, trim_ref_ac, trim_ref_op, chain_ac | the three crossings | `make crossings CROSSINGS="startup trim_ref_ac trim_ref_op chain_ac" JOBS=1` |
-| resolve, input_ac | the three crossings | `make crossings CROSSINGS="resolve input_ac" JOBS=1` |
+| startup, trim_ref_ac, trim_ref_op | the three crossings | `make crossings CROSSINGS="startup trim_ref_ac trim_ref_op" JOBS=1` (first pass) |
+| clock_tree | the five crossings | `make crossings CROSSINGS=clock_tree JOBS=1`, and the same with `CROSSING_CORNERS=sf,fs` (first pass) |
+| input_ac, cal_settle | the three crossings | `make crossings CROSSINGS="input_ac cal_settle" JOBS=3` |
+| chain_ac, resolve, memory | the three crossings | `make crossings CROSSINGS="chain_ac resolve memory" JOBS=3` |
 | dda_range | the three crossings | `make crossings CROSSINGS=dda_range JOBS=3` |
-| memory | the three crossings | `make crossings CROSSINGS="memory cal_settle clock_tree calibrate" JOBS=1`, which stopped after the memory miss |
-| cal_settle, clock_tree | the three crossings | `make crossings CROSSINGS="cal_settle clock_tree calibrate" JOBS=1` |
-| calibrate | the three crossings | `make crossings CROSSINGS=calibrate JOBS=2` |
-| trim | the three crossings | `make crossings CROSSINGS=trim JOBS=1` |
-| converter | ff_hot_1v62 | `make crossings CROSSINGS=converter CROSSING_CORNERS=ff_hot_1v62 JOBS=1` |
-| resolve, clock_tree | sf, fs | `make crossings CROSSINGS="resolve memory clock_tree" CROSSING_CORNERS=sf,fs JOBS=1` |
-| memory | sf, fs | `make crossings CROSSINGS=memory CROSSING_CORNERS=sf,fs JOBS=1` |
-| converter | sf, fs | `make crossings CROSSINGS=converter CROSSING_CORNERS=sf,fs JOBS=2` |
+| resolve, memory | sf, fs | `make crossings CROSSINGS="resolve memory" CROSSING_CORNERS=sf,fs JOBS=2` |
+| trim | the three crossings | `make crossings CROSSINGS=trim CROSSING_CORNERS=ff_hot_1v62 JOBS=1`, and the same with `CROSSING_CORNERS=ss_cold_rc_low,ff_hot_rc_high` |
+| calibrate | the three crossings, two samples | `make crossings CROSSINGS=calibrate JOBS=3` |
+| converter | sf, fs, ff_hot_1v62 | `make crossings CROSSINGS=converter CROSSING_CORNERS=sf,fs,ff_hot_1v62 JOBS=3` |
 
 ## Results
 
-CPU is the sum over the corners that the run held. The runs shared the eight cores with other work, at most three of ours at a time.
+CPU is the sum over the corners of the run.
 
 | Block | Bench | Row and limit | ff_hot_1v62 | ss_cold_rc_low | ff_hot_rc_high | sf | fs | Result | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| termination and input line | input_ac | input_bandwidth ≥ 2 GHz | 56.8 to 57.9 | 52.7 to 54.5 | 58.6 to 59.8 | | | met | 67 |
+| input path | input_ac | input_bandwidth ≥ 2 GHz | 8.20 | 3.39 | 8.58 | | | met | 46 |
+| | | input_delay_spread ≤ 5 ps | 12.9 | 18.0 | 12.5 | | | missed, as at every sign-off corner | |
 | bias | startup | bias_startup ≤ 2000 ns | 242.5 | 812.5 | 222.5 | | | met | 21 |
 | trim reference | trim_ref_ac | trim_reference_stability ≥ 60° | 88.1 | 87.6 | 87.4 | | | met | 24 |
 | trim reference | trim_ref_op | trim_ref_saturation ≥ 50 mV | 106.8 | 92.6 | 149.5 | | | met | 4 |
-| DDA | dda_range | dda_linear_range ≥ 0.8 | 0.814 to 0.835 | 0.826 to 0.838 | 0.821 to 0.836 | | | met after the bench's mend | 27 |
-| preamplifiers | chain_ac | chain_gain ≥ 26 dB | 26.31 | 30.19 | 31.09 | | | met, 0.31 dB to spare | 6 |
-| | | chain_bandwidth ≥ 500 MHz | 966 | 978 | 861 | | | met | |
+| DDA | dda_range | dda_linear_range ≥ 0.8 | 0.814 to 0.835 | 0.826 to 0.838 | 0.821 to 0.836 | | | met | 26 |
+| preamplifiers | chain_ac | chain_gain ≥ 26 dB | 26.88 | 29.68 | 31.63 | | | met, 0.88 dB to spare | 6 |
+| | | chain_bandwidth ≥ 500 MHz | 1166 | 1159 | 1080 | | | met | |
 | | | chain_peaking ≤ 1 dB | 0 | 0 | 0 | | | met | |
-| latch | resolve | resolve_time ≤ 0.9 ns (stretch 0.55) | 0.350 | 0.496 | 0.269 | 0.351 | 0.339 | met, stretch met | 38 and 25 |
-| latch | memory | latch_memory ≤ 0.625 mV | 0.1 | 0 | 1.0 | 0.1 | 0 | missed at ff_hot_rc_high | 408 and 267 |
-| trim DAC | trim | trim_step 2 to 3 mV | 3.20 to 3.23 | 2.57 to 2.58 | 2.32 to 2.35 | | | missed at ff_hot_1v62 | 872 |
-| | | trim_range ≥ 4 sigma | 6.60 to 8.80 | 5.68 to 7.38 | 4.93 to 6.49 | | | met | |
-| calibration switch | cal_settle | reference_settle_cal ≤ 80 ns | stopped | 0.51 | 0.38 | | | stopped at ff_hot_1v62 | 132 |
-| | | reference_settle_done ≤ 80 ns | stopped | 3.60 | 0.98 | | | | |
+| latch | resolve | resolve_time ≤ 0.9 ns (stretch 0.55) | 0.350 | 0.497 | 0.270 | 0.352 | 0.340 | met, stretch met | 37 and 25 |
+| latch | memory | latch_memory ≤ 0.625 mV | 0.0005 | 0.10 | 0.0008 | 0.0006 | 0.10 | met | 363 and 216 |
+| trim DAC | trim | trim_step 2 to 3 mV | 3.05 to 3.08 | 2.57 to 2.62 | 2.20 to 2.21 | | | missed at ff_hot_1v62 | 290 and 524 |
+| | | trim_range ≥ 4 sigma | 6.23 to 7.39 | 6.03 to 7.29 | 4.84 to 5.62 | | | met | |
+| calibration switch | cal_settle | gate_settle_cal ≤ 80 ns | 0.534 at 10 ps | 0.969 | 0.545 | | | met, see below | 124 |
+| | | gate_settle_done ≤ 80 ns | 0.962 at 10 ps | 0.953 | 1.456 | | | met, see below | |
 | clock tree | clock_tree | latch_clock_skew ≤ 5 ps | 0.924 | 0.902 | 0.954 | 0.911 | 0.905 | met | 191 and 139 |
 | | | therm_hold_window ≥ 100 ps | 352.7 | 534.0 | 263.2 | 329.3 | 360.8 | met | |
-| encoder | converter | converter_codes 16, converter_monotonic 0 | 16, 0 | | | 16, 0 | 16, 0 | met | 2059 and 4621 |
-| | | converter_hops 0, latch_decisions 0 | 0, 0 of 744 | | | 0, 0 of 744 | 0, 0 of 744 | met | |
-| calibration | calibrate | calibration ≤ 1 step, samples 1 and 2 | 0.40, 0.13 | 0.48, 0.26 | 0.04, 0.31 | | | met | 850 |
+| calibration | calibrate | calibration ≤ 1 step, samples 1 and 2 | 0.11 to 0.48 | 0.25 to 0.37 | 0.40 to 0.43 | | | met | 1032 |
+| encoder and whole macro | converter | converter_codes 16, converter_monotonic 0 | CONVERTER_1V62 | | | CONVERTER_SF | CONVERTER_FS | CONVERTER_RESULT | CONVERTER_CPU |
+| | | converter_hops 0, latch_decisions 0 | HOPS_1V62 | | | HOPS_SF | HOPS_FS | | |
 
-A range is the spread over the points, comparators or ramps that the bench prints at that corner. The startup figure is that of the 1 µs supply ramp. The 100 µs ramp settled at once (0 ns) at every crossing, with the tail currents at 107 to 150 µA (preamplifier copy) and 64 to 96 µA (DDA copy). The converter's power came out 35.09 mW at ff_hot_1v62, 31.45 mW at sf and 32.37 mW at fs, where the power row does not apply. The calibrate bench ended at codes 12 and 17 (ff_hot_1v62), 11 and 17 (ss_cold_rc_low) and 11 and 18 (ff_hot_rc_high), with residuals between -1.21 and +0.73 mV.
+A range is the spread over the points, comparators or ramps that the bench prints at that corner. The startup figure is that of the 1 µs supply ramp. The 100 µs ramp settled at once (0 ns) at every crossing, with the tail currents at 107 to 150 µA (preamplifier copy) and 64 to 96 µA (DDA copy). The calibrate bench ended at codes 12 and 13 (ff_hot_1v62), 12 and 12 (ss_cold_rc_low) and 11 and 11 (ff_hot_rc_high).
+
+At ff_hot_1v62 the cal_settle deck stops at its sign-off step of 20 ps with "Timestep too small" at 131 ns, during the CAL-high phase at a latch clock edge, on both the first and the second pass. A copy at a 10 ps step and a copy with Gear integration both run through and agree (0.534 and 0.535 ns after CAL rises, 0.960 and 0.962 ns after it falls). The deck keeps 20 ps, which runs through at every sign-off corner.
 
 The trim DAC is judged by the trim bench, not by trim_map. Only the trim bench draws the 40 mismatch samples that give the pre-trim offset sigma, and trim_range is the range in units of that sigma at the same corner. trim_map runs one comparator array without mismatch and reads the move of threshold 15 for a code change, which checks the TRIM mapping rather than the step and range.
 
 The encoder has no testbench of its own that decodes. The clock tree bench instantiates it but only times its first rank, so the converter is its shortest bench. The encoder's cells and wire loads hold no resistor or capacitor of the kit (its wire loads are plain capacitors), so ss_cold_rc_low and ff_hot_rc_high are the same corners for it as ss_cold and ff_hot, and the clock tree bench bears this out (the same skew and hold window within 0.01 ps). It was therefore run at sf, fs and ff_hot_1v62.
 
-## Misses and stops
+## Misses and mends
 
-### latch_memory at ff_hot_rc_high
+### latch_memory at ff_hot_rc_high, mended
 
-Comparator 12's threshold right after one decision on a level 22 mV above it came out 1.0 mV higher than after a run of 0s (201.25 against 200.25 mV), against the 0.625 mV limit. A copy of the deck at half the time step gave the same thresholds. The DDA output at the latch edge is the same in both cases, while the third preamplifier's output is still about 40 mV low after the large swing, so the preamplifier chain has not recovered from overload when the latch fires. The preamplifier failure notes give the runs. A later change to the preamplifier (narrow loads and a shorter second-stage pair, see the preamplifier failure notes) mends it. The table above still holds the earlier runs. After the change we ran the benches that the preamplifier can move at the three crossings again (`signoff sim -j 3 runs/crossings.toml BENCH --corner ff_hot_1v62,ss_cold_rc_low,ff_hot_rc_high`), and these rows are met:
+On the first pass comparator 12's threshold right after one decision on a level 22 mV above it came out 1.0 mV higher than after a run of 0s (201.25 against 200.25 mV), against the 0.625 mV limit. A copy of the deck at half the time step gave the same thresholds. The DDA output at the latch edge was the same in both cases, while the third preamplifier's output was still about 40 mV low after the large swing, so the preamplifier chain had not recovered from overload when the latch fired. The preamplifier's narrow loads and shorter second-stage pair (the preamplifier failure notes) mend it, and the second pass reads 0.0008 mV there.
 
-| Row | ff_hot_1v62 | ss_cold_rc_low | ff_hot_rc_high | CPU (s) |
-|---|---|---|---|---|
-| latch_memory (mV) | 0.0005 | 0.10 | 0.0008 | 391 |
-| chain_gain (dB) | 26.88 | 29.68 | 31.63 | 7 |
-| chain_bandwidth (MHz) | 1166 | 1159 | 1080 | |
-| chain_peaking (dB) | 0 | 0 | 0 | |
-| resolve_time (ns) | 0.350 | 0.497 | 0.270 | 37 |
-| dda_linear_range | 0.814 to 0.835 | 0.826 to 0.838 | 0.821 to 0.836 | 24 |
+### trim_step at ff_hot_1v62, open
 
-The trim bench at ff_hot_1v62 alone gives a step of 3.05 to 3.08 mV (3.20 to 3.23 before), so that miss remains, and trim_range 6.23 to 7.39 (290 CPU-s). The calibrate and converter benches and the trim bench at the other two crossings were not run again.
+The trim step comes out 3.05 to 3.08 mV for comparators 1, 8 and 15, against the 3 mV ceiling (3.20 to 3.23 mV on the first pass), while the range holds 6.2 sigma and more. At ff_hot, at the same process and temperature with 1.98 V, it is 2.63 to 2.66 mV. The DAC unit current is the same at both (1.64 against 1.66 µA in trim_ref_op), so the step rises because the gain in front of the DAC falls. The preamplifier tail current drops from 166 to 147 µA with the supply, as the bias failure notes describe for NBIAS, and the chain gain falls from 29.0 to 26.9 dB.
 
-### trim_step at ff_hot_1v62
+This is not mended and stands in signoff/pending. The step now spans 2.20 mV (ff_hot_rc_high) to 3.08 mV over the corners and crossings, a ratio of 1.40 inside the row's 1.5, so a smaller unit would only trade this miss for margins of 0.1 mV or less at both ends. A lasting fix makes the unit current follow gm1 over the supply (for instance a unit mirrored from the preamplifier bias rather than from NREF), and it must then hold trim_step, trim_range, trim_map and calibration at every corner again.
 
-The trim step came out 3.20 to 3.23 mV for comparators 1, 8 and 15, against the 3 mV ceiling, while the range held 6.6 sigma and more. At ff_hot, at the same process and temperature with 1.98 V, it is 2.77 to 2.79 mV. The DAC unit current is the same at both (1.64 against 1.66 µA in trim_ref_op), so the step rises because the gain in front of the DAC falls. The preamplifier tail current drops from 166 to 147 µA with the supply, as the bias failure notes describe for NBIAS, and the chain gain falls from 28.5 to 26.3 dB. The step is the unit current over that gain, and it rises by 16%.
+### input_delay_spread, open
 
-This is not mended. The step now spans 2.32 mV (ss_cold and ff_hot_rc_high) to 3.23 mV over the corners and crossings, a ratio of 1.39 inside the row's 1.5, so a smaller unit would only trade this miss for margins of 0.1 mV or less at both ends. A lasting fix makes the unit current follow gm1 over the supply (for instance a unit mirrored from the preamplifier bias rather than from NREF), and it must then hold trim_step, trim_range, trim_map and calibration at every corner again.
-
-### cal_settle at ff_hot_1v62
-
-The transient stopped at 131 ns with "Timestep too small" on the branch of the bench's TRIM low source, during the CAL-high phase. The calibration switch and this bench are being rebuilt, and both crossings' reference settling will be rerun on the new switch. The two other crossings settled within 3.6 ns against 80 ns.
+The spread of the mean path delay is missed at the crossings as it is at the sign-off corners. The cal_switch failure notes give its causes, and it stands in signoff/pending.
 
 ## Bench mends
 
@@ -108,4 +98,6 @@ All three mends keep their rows met at tt, ss_cold and ff_hot (`signoff sim -j 3
 
 ## Not run
 
-The reference ladder has no bench of its own, and its taps are read inside dda_range, trim and calibrate. The input_ac and cal_settle results above come from the calibration switch that is being rebuilt.
+The reference ladder has no bench of its own, and its taps are read inside dda_range, trim and calibrate. The converter was not run at ss_cold_rc_low and ff_hot_rc_high, for the encoder reason above, and the whole macro's other blocks are covered there by their own benches.
+
+Two benches still drive the pins from fixed open-circuit levels, as the three mended ones did. input_ac then sets INP about 20 mV away from 1.05 and 1.45 V at the resistor corners, which moves its bandwidth figures by a few percent. The converter's hop levels move the same way, so at res low code 15 lands about 7 mV past threshold 15 instead of 25 mV. The converter's post script reads the expected code from the pin voltages, so its judgement holds, but those hops are harder there than the bench intends.
