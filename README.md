@@ -22,18 +22,18 @@ levcal4 is a self-calibrating 4-bit, 500 MS/s flash ADC hard macro on SKY130 for
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` on a fresh clone of commit b4c493d (the whole `signoff run signoff/levcal4.toml`, 2026-12-21), whose circuits, benches and configuration this version keeps unchanged (later commits touched documents and the open list only), on the schematic netlists with junction areas and estimated wire loads. No layout is drawn yet, so rows that the specification holds after extraction are met on the schematic only. A range is the spread over comparators, samples or ramps at that corner, and the margin is taken at the worst corner. Every bench whose figure rests on a latch decision runs at a time step shown to converge against a finer run on the same netlist (doc/convergence.md, `make convergence`).
+Every figure below comes from the CI run of `.ci/run` on a fresh clone of commit 471c43f (the whole `signoff run signoff/levcal4.toml`, 2026-12-21, SIGNOFF OPEN with 87 tests passed), whose circuits, benches and configuration this version keeps unchanged (later commits touched documents and the reasons in the open list only), on the schematic netlists with junction areas and estimated wire loads. No layout is drawn yet, so rows that the specification holds after extraction are met on the schematic only. A range is the spread over comparators, samples or ramps at that corner, and the margin is taken at the worst corner. Every bench whose figure rests on a latch decision runs at a time step shown to converge against a finer run on the same netlist (doc/convergence.md, `make convergence`). The same benches were also run once at the corner crossings that the ranges allow, outside CI (doc/crossings.md, `make crossings`).
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst margin |
 |---|---|---|---|---|---|
-| chain_gain (dB) | ≥ 26 | 30.51 | 32.43 | 28.46 | 2.46 dB at ff_hot |
-| chain_bandwidth (MHz) | ≥ 500 | 902 | 732 | 1082 | 232 MHz at ss_cold |
+| chain_gain (dB) | ≥ 26 | 30.56 | 31.96 | 28.98 | 2.98 dB at ff_hot |
+| chain_bandwidth (MHz) | ≥ 500 | 1098 | 909 | 1293 | 409 MHz at ss_cold |
 | chain_peaking (dB) | ≤ 1 | 0 | 0 | 0 | 1 dB |
-| resolve_time (ns) | ≤ 0.9 (stretch 0.55) | 0.341 | 0.495 | 0.270 | 0.405 ns at ss_cold (stretch met by 0.055 ns) |
-| trim_step (mV) | 2 to 3 | 2.49 to 2.51 | 2.32 to 2.35 | 2.77 to 2.79 | 0.21 mV at ff_hot |
-| trim_range (sigma) | ≥ 4 | 5.36 to 7.00 | 5.27 to 6.74 | 5.70 to 7.61 | 1.27 sigma at ss_cold |
-| pre-trim offset sigma (mV, datasheet) | plan ≤ 7 | 5.83 to 7.58 | 6.01 to 7.63 | 5.85 to 7.76 | |
-| calibration (steps), 3 samples | ≤ 1 | 0.18 to 0.46 | 0.17 to 0.38 | 0.10 to 0.41 | 0.54 step at tt |
+| resolve_time (ns) | ≤ 0.9 (stretch 0.55) | 0.342 | 0.497 | 0.270 | 0.403 ns at ss_cold (stretch met by 0.053 ns) |
+| trim_step (mV) | 2 to 3 | 2.43 to 2.46 | 2.33 to 2.36 | 2.63 to 2.66 | 0.33 mV at ss_cold |
+| trim_range (sigma) | ≥ 4 | 5.45 to 6.44 | 5.73 to 6.92 | 5.38 to 6.25 | 1.38 sigma at ff_hot |
+| pre-trim offset sigma (mV, datasheet) | plan ≤ 7 | 6.26 to 7.33 | 5.96 to 7.13 | 6.84 to 7.88 | |
+| calibration (steps), 3 samples | ≤ 1 | 0.01 to 0.27 | 0.12 to 0.40 | 0.04 to 0.43 | 0.57 step at ff_hot |
 | bias_startup (ns), 1 µs and 100 µs ramps | ≤ 2000 | 363 | 1013 | 108 | 988 ns at ss_cold |
 | trim_reference_stability (deg) | ≥ 60 | 87.6 | 87.2 | 87.9 | 27.2° at ss_cold |
 | converter_codes_tt, converter_codes | ≥ 16 | 16 | 16 | 16 | met |
@@ -48,45 +48,57 @@ The design review's tests are the project's own rows in signoff/levcal4.toml.
 |---|---|---|---|---|---|
 | converter_hops, codes read wrong | 0 | 0 | 0 | 0 | converter |
 | latch_decisions, against the chain output (comparators 1, 8, 12 to 15) | 0 | 0 of 744 | 0 of 743 | 0 of 744 | converter |
-| latch_memory (mV), comparator 12 after a run of 0s, a run of 1s and one decision of 1 | ≤ 0.625 | 0.10 | 0.30 | 0.10 | memory |
-| input_bandwidth (GHz), INP at 1.05, 1.25, 1.45 V | ≥ 2 | 55.5 to 56.9 | 53.0 to 54.5 | 58.1 to 59.9 | input_ac |
-| dda_linear_range, comparators 1 and 15 | ≥ 0.8 | 0.835 to 0.840 | 0.806 to 0.808 | 0.854 to 0.858 | dda_range |
+| latch_memory (mV), comparator 12 after a run of 0s, a run of 1s and one decision of 1 | ≤ 0.625 | 0.0006 | 0.0006 | 0.0006 | memory |
+| calibration_1010 (steps), nominal comparator, 1010 line during calibration | ≤ 1 | 0.48 | **1.47, open** | 0.47 | calibrate_1010 |
+| calibration_pam4 (steps), nominal comparator, PAM4 line during calibration | ≤ 1 | 0.48 | | | calibrate_pam4 |
+| input_bandwidth (GHz), comparators 1 and 15, INP at 1.05, 1.25, 1.45 V | ≥ 2 | 6.25 to 10.8 | 2.69 to 10.7 | 8.70 to 11.2 | input_ac |
+| input_delay_spread (ps), mean INP and INN path delay at each comparator's crossing | ≤ 5 | **13.9** | **21.0** | **12.6** | input_ac, open |
+| dda_linear_range, comparators 1 and 15 | ≥ 0.8 | 0.835 to 0.840 | 0.820 to 0.822 | 0.845 to 0.849 | dda_range |
+| bias_startup_current (µA), preamplifier tail copy | ≥ 50 | 109.4 | 70.8 | 169.8 | startup |
+| reference_startup_current (µA), DDA tail copy | ≥ 40 | 77.7 | 72.3 | 85.9 | startup |
 | trim_ref_saturation (mV) | ≥ 50 | 142 | 112 | 87 | trim_ref_op |
-| trim_map_target (mV) | 30 to 45 | 39.1 | | | trim_map |
-| trim_map_others (mV) | ≤ 1.25 | 0.006 | | | trim_map |
+| trim_map_target (mV) | 30 to 45 | 38.5 | | | trim_map |
+| trim_map_others (mV) | ≤ 1.25 | 0.004 | | | trim_map |
 | latch_clock_skew (ps) | ≤ 5 | 0.90 | 0.90 | 0.95 | clock_tree |
 | therm_hold_window (ps) | ≥ 100 | 343 | 534 | 263 | clock_tree |
-| reference_settle_cal (ns) | ≤ 80 | 0.44 | 0.68 | 0.30 | cal_settle |
-| reference_settle_done (ns) | ≤ 80 | 1.21 | 4.35 | 0.70 | cal_settle |
+| gate_settle_cal (ns), signal gates on their taps after CAL rises | ≤ 80 | 0.59 | 0.97 | 0.52 | cal_settle |
+| gate_settle_done (ns), signal gates back on the line after CAL falls | ≤ 80 | 1.44 | 0.96 | 1.46 | cal_settle |
 
-The calibrate bench calibrates comparator 1 of three mismatch samples a corner through levcal4_cal and then measures its threshold in normal operation. The trim DAC's centring unit shifts the threshold by half a step while CAL is high, so the residuals now fall on both sides of zero.
+The calibrate bench calibrates comparator 1 of three mismatch samples a corner through levcal4_cal, with the line idle, and then measures its threshold in normal operation. The trim DAC's centring unit shifts the threshold by half a step while CAL is high, so the residuals fall on both sides of zero.
 
 | Corner | Codes | Residual (mV) | Residual (steps) |
 |---|---|---|---|
-| tt | 11, 17, 13 | -0.77, -1.18, +0.50 | 0.33, 0.46, 0.18 |
-| ss_cold | 11, 17, 13 | +0.38, -0.93, +0.50 | 0.17, 0.38, 0.19 |
-| ff_hot | 12, 17, 13 | +0.29, -1.13, +0.30 | 0.11, 0.41, 0.10 |
+| tt | 12, 11, 17 | +0.02, -0.62, +0.27 | 0.01, 0.27, 0.10 |
+| ss_cold | 12, 11, 17 | -0.29, -0.58, -1.01 | 0.12, 0.27, 0.40 |
+| ff_hot | 12, 11, 16 | +0.11, -0.37, -1.15 | 0.04, 0.14, 0.43 |
+
+The two live-line benches calibrate the nominal comparator while the line carries a ±400 mV 1010 pattern in step with CLK (logic clocked from CLKDIV) or random PAM4 symbols. With an idle line the same comparator ends at code 16 at every corner (+1.17, +1.08 and +1.26 mV). The 1010 line leaves tt at code 16, moves ff_hot to code 15 (-1.24 mV) and ss_cold to code 17 (+3.57 mV, 1.47 steps), which fails its row and stands in `signoff/pending`. With the preamplifier of the first cut the same benches ended within a microvolt of the idle line at every corner. Each line edge still moves the input switch's n-well through its 4 µm tie to VDD and reaches the held gate (22 to 25 mV on gate A at ss_cold), and the faster preamplifier, which the code hops need with the input switch in the signal path, carries that disturbance to the decision. A hand run with 20 µm ties ended at code 16 (+1.08 mV), but that change has not been taken through the other rows yet (doc/failures/calibrate.md).
+
+Two circuit faults are planted by the sign-off run (doc/failures/faults.md): the trim DAC's eight- and sixteen-unit sources with swapped drains, caught by trim_map_target, and a DDA degeneration resistor a tenth of its length, caught by dda_linear_range. Both were caught in the CI run.
 
 ### Run time
 
-The CI run took 40.8 minutes on eight cores and 9,340 CPU-seconds in all (user and system time of `.ci/run`, measured with `/usr/bin/time`), of which 2,404 s of wall time were the sign-off's simulations. The table gives each bench's wall time a run in that CI run. signoff ran up to eight single-threaded runs at once on eight cores, and the trim bench runs two ngspice workers of its own, so early runs shared the cores and their wall time is an upper bound on their CPU. The calibrate bench prints its own CPU.
+The CI run took 43.2 minutes on eight cores and 10,810 CPU-seconds in all (user and system time of `.ci/run`, measured with `/usr/bin/time`). The table gives each bench's wall time a run in that CI run, from the times of its run folder's files. signoff ran up to eight single-threaded runs at once on eight cores, and the trim bench runs two ngspice workers of its own, so early runs shared the cores and their wall time is an upper bound on their CPU. The calibrate benches print their own CPU. The finer converter run of doc/convergence.md and two calibrate decks ran beside this run at low priority.
 
 | Bench | Runs | Time a run (s) | Sum (s) |
 |---|---|---|---|
-| converter (ramp, code hops, latch decisions, power) | 3 | 1940 to 2162 | 6165 |
-| calibrate | 9 | 132 to 144 CPU (140 to 217 wall) | 1255 CPU |
-| trim (40 seeds, two workers) | 3 | 196 to 242 | 660 |
-| memory | 3 | 131 to 134 | 397 |
-| clock_tree | 3 | 57 to 65 | 186 |
-| cal_settle | 3 | 47 to 49 | 145 |
-| input_ac | 3 | 14 to 34 | 65 |
-| resolve | 3 | 17 to 20 | 56 |
-| trim_map | 1 | 40 | 40 |
-| dda_range, startup, trim_ref_ac, chain_ac, trim_ref_op | 15 | 0 to 11 | 71 |
+| converter (ramp, code hops, latch decisions, power) | 3 | 2109 to 2263 | 6541 |
+| calibrate (idle line, three samples) | 9 | 129 to 164 CPU | 1313 CPU |
+| calibrate_1010 | 3 | 294 to 304 CPU | 902 CPU |
+| calibrate_pam4 | 1 | 139 CPU | 139 CPU |
+| trim (40 seeds, two workers) | 3 | 233 to 271 | 769 |
+| memory | 3 | 135 to 145 | 420 |
+| clock_tree | 3 | 53 to 58 | 164 |
+| cal_settle | 3 | 37 to 43 | 122 |
+| resolve | 3 | 16 to 22 | 55 |
+| input_ac | 3 | 10 to 22 | 48 |
+| trim_map | 1 | 38 | 38 |
+| dda_range, startup, trim_ref_ac, chain_ac, trim_ref_op | 15 | 1 to 10 | 69 |
+| planted faults (trim_map once, dda_range three times) | 4 | | 44 wall |
 
-The runs that exist take 9,340 CPU-seconds against the 8,500 s planned for them and the 12,600 s budget of the whole sign-off, so the model, agreement, logic, flow, layout and faults now have 3,260 s left. The converter's three runs are two thirds of it. We measured where the converter deck's time goes (doc/convergence.md): KLU cut it by 2.7 times at equal waveforms, trtol=1 is the cheapest setting that gets the latch decisions right (a 10 ps largest step costs 1.37 times as much), and the code hops ride on the ramp's transient in place of an 880 s deck of their own. The input AC and trim-map benches now run on the comparator array instead of the whole macro (65 s and 40 s in place of about 585 s and 218 s), and the clock tree bench runs on KLU (half its former CPU). The remaining overrun is listed in `signoff/pending` as cpu_budget.
+The runs that exist take 10,810 CPU-seconds of the 12,600 s budget of the whole sign-off, so the model, agreement, logic bench, flow, layout and their faults have 1,790 s left. The converter's three runs are 60% of it and the four calibrate benches 22%. We measured where the converter deck's time goes (doc/convergence.md): KLU cut it by 2.7 times at equal waveforms, trtol=1 is the cheapest setting that gets the latch decisions right (a 10 ps largest step costs 1.37 times as much), and the code hops ride on the ramp's transient. The budget that is left does not cover the parts still to come, so the overrun is listed in `signoff/pending` as cpu_budget.
 
-What is not met or not built yet is listed in `signoff/pending`, which CI prints. The run ended SIGNOFF OPEN, with every row of the list above met and only the rows of parts not built yet open.
+What is not met or not built yet is listed in `signoff/pending`, which CI prints. The run ended SIGNOFF OPEN: every row of the tables above is met except calibration_1010 at ss_cold and input_delay_spread, which stand in the open list with the rows of parts not built yet.
 
 ## Tools
 
@@ -125,7 +137,7 @@ levcal4_cal (rtl/levcal4_cal.sv) has clk, rst_n, therm[14:0], clkdiv, cal, trim[
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one SPICE subcircuit a block, comparator_array.spice holds the fifteen comparators with the tap and TRIM mapping, levcal4.spice is the macro top |
+| circuits/ | one SPICE subcircuit a block; comparator.spice holds the comparator and its input stage (switch and DDA), input_line.spice the input pair's wiring along the comparators, comparator_array.spice the fifteen comparators with the tap and TRIM mapping, levcal4.spice the macro top |
 | benches/ | ngspice decks and the command benches with their post-processing |
 | rtl/ | levcal4_cal |
 | signoff/ | levcal4.toml (benches, cells, project rows), the locked levcal4.limits.toml, pending |

@@ -8,6 +8,8 @@ The finer decks are made from the benches by the `FINER_` expressions in the Mak
 make convergence CONVERGENCE="converter memory" CORNERS=tt,ss_cold JOBS=2
 ```
 
+Two later changes touched the netlists of these records: the calibration switch moved to the signal gates, and the preamplifier got narrow loads and a shorter second-stage pair. Since the preamplifier change the converter (tt) and memory (tt) records were repeated, the live-line calibrate and gate settling records were made with the new switch but the first preamplifier, and the resolve, clock tree and idle calibrate records come from the first cut. Those three were not repeated after either change.
+
 The sign-off settings were run with `signoff sim signoff/levcal4.toml BENCH --corner CORNER`. CPU is the user and system time of the ngspice process, read every 5 s while it ran, with four of these runs and up to four others sharing the eight cores, so it is a few percent high against an idle machine.
 
 ## Converter
@@ -44,6 +46,10 @@ At every corner both settings read the same 100 ramp codes, the same 24 hop code
 | ff_hot | trtol=0.5 | 16 | 0 | 0 | 0 of 744 | 49.061 | 26.5 to 26.8 | 2170 |
 
 The same deck at the first cut's settings (a copy without the `.options` line) read 11 12 11 12 near comparator 12 again, and six latch decisions against the chain output, one or two each in comparators 1, 8, 12, 13 and 15, so the decision row catches the fault that the ramp's codes only sometimes show. The first cut's deck, with the Sparse solver, the default trtol and a 232 ns transient, took 2180 to 2350 s a corner, so the hops and decision checks now ride on the ramp's transient for about the CPU that the ramp alone used to cost, and the separate code-hop deck (880 to 915 s a corner) is gone.
+
+### After the switch and preamplifier changes
+
+The calibration switch on the signal gates and the preamplifier with narrow loads changed the converter's netlist, so its finer run was repeated at tt (`make convergence CONVERGENCE=converter CORNERS=tt JOBS=1`, run at low priority beside the CI run, about 3,000 CPU-s). Against the converter of the CI run of 8b1813b at sign-off settings it read the same 100 ramp codes, the same 24 hop codes and no latch decision against the chain output in 744, with power 31.886 against 31.890 mW and the chain gains within 0.1. The finer run was not repeated at ss_cold and ff_hot.
 
 ## Memory
 

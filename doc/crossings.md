@@ -59,10 +59,10 @@ CPU is the sum over the corners of the run.
 | clock tree | clock_tree | latch_clock_skew ≤ 5 ps | 0.924 | 0.902 | 0.954 | 0.911 | 0.905 | met | 191 and 139 |
 | | | therm_hold_window ≥ 100 ps | 352.7 | 534.0 | 263.2 | 329.3 | 360.8 | met | |
 | calibration | calibrate | calibration ≤ 1 step, samples 1 and 2 | 0.11 to 0.48 | 0.25 to 0.37 | 0.40 to 0.43 | | | met | 1032 |
-| encoder and whole macro | converter | converter_codes 16, converter_monotonic 0 | CONVERTER_1V62 | | | CONVERTER_SF | CONVERTER_FS | CONVERTER_RESULT | CONVERTER_CPU |
-| | | converter_hops 0, latch_decisions 0 | HOPS_1V62 | | | HOPS_SF | HOPS_FS | | |
+| encoder and whole macro | converter | converter_codes 16, converter_monotonic 0 | 16, 0 | | | 16, 0 | 16, 0 | met | 6970 |
+| | | converter_hops 0, latch_decisions 0 | 0, 0 of 744 | | | 0, 0 of 744 | 0, 0 of 744 | met | |
 
-A range is the spread over the points, comparators or ramps that the bench prints at that corner. The startup figure is that of the 1 µs supply ramp. The 100 µs ramp settled at once (0 ns) at every crossing, with the tail currents at 107 to 150 µA (preamplifier copy) and 64 to 96 µA (DDA copy). The calibrate bench ended at codes 12 and 13 (ff_hot_1v62), 12 and 12 (ss_cold_rc_low) and 11 and 11 (ff_hot_rc_high).
+A range is the spread over the points, comparators or ramps that the bench prints at that corner. The startup figure is that of the 1 µs supply ramp. The 100 µs ramp settled at once (0 ns) at every crossing, with the tail currents at 107 to 150 µA (preamplifier copy) and 64 to 96 µA (DDA copy). The converter's power came out 35.07 mW at ff_hot_1v62, 31.44 mW at sf and 32.35 mW at fs, where the power row does not apply. The calibrate bench ended at codes 12 and 13 (ff_hot_1v62), 12 and 12 (ss_cold_rc_low) and 11 and 11 (ff_hot_rc_high).
 
 At ff_hot_1v62 the cal_settle deck stops at its sign-off step of 20 ps with "Timestep too small" at 131 ns, during the CAL-high phase at a latch clock edge, on both the first and the second pass. A copy at a 10 ps step and a copy with Gear integration both run through and agree (0.534 and 0.535 ns after CAL rises, 0.960 and 0.962 ns after it falls). The deck keeps 20 ps, which runs through at every sign-off corner.
 

@@ -98,3 +98,11 @@ Both rows failed on the reference-side switch, which is what they are for. The f
 | ff_hot | PAM4 | 16 | +1.3615 mV (0.495 steps) | 147 |
 
 The PAM4 row holds at tt only; the other two corners ran because the command named them.
+
+## A 1010 line at ss_cold with the faster preamplifier
+
+The CI run of 8b1813b, the first with the switch on the signal gates and the faster preamplifier together, ended calibrate_1010 at ss_cold at code 17 with +3.57 mV (1.47 steps), against code 16 and +1.08 mV for the same nominal comparator on an idle line (`signoff sim runs/calibrate_nominal.toml calibrate_nominal --corner ss_cold`). At tt the live line left the result at code 16 and at ff_hot moved it to code 15 (-1.24 mV, 0.47 steps). With the first preamplifier the same switch had ended within a microvolt of the idle line at every corner.
+
+We reran that run's deck by hand with the signal gates, the DDA and the chain output saved. While CAL is high every line edge still reaches the held gates. Gate A (on tap 1) jumps by about 22 to 25 mV, overshoots by 4 to 5 mV the other way and decays with a time constant of roughly 0.25 ns, so about 0.2 mV is left at the next sampling edge 1 ns later. Gate B (on tap 15) jumps by 7 to 14 mV and settles faster. The chain output at the sampling edges then alternates with the pattern (between about -290 and +85 mV at code 17, whose threshold in CAL mode lies 2.4 mV above zero), and the latch decides 1 and 0 in turn at codes 16 and 17. Because every vote is taken at the same phase of the pattern, the search reads code 17 as below zero and keeps it. So the coupling left with the well switched is about twice what the plan assumed (0.06 of a line edge on gate A instead of 0.03), and the faster chain now carries its tail to the decision. This row stands open in signoff/pending.
+
+A copy of that deck with the two well ties to VDD (XWVP and XWVN in the calibration switch) at 20 µm in place of 4 µm ended at code 16 with +1.08 mV (0.46 steps of 2.34 mV), as on an idle line. The weak tie lets each line edge move the input switch's well, which then couples onto the held gate through the gate-side junction. The wider tie is not in the design yet. It must first be taken through input_ac (its junction loads the well in normal operation), cal_settle, the delay spread and both live rows at every corner.
