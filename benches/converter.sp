@@ -25,29 +25,29 @@ Rtlow tlow_src tlow 100
 Vcal cal_src 0 0
 Rcal cal_src cal 100
 
-* 50 ohm source, -400 mV to +400 mV at the pins from 20 ns to 220 ns, then one
-* level a cycle at code centres from 220 ns: hops 15 to 3, 3 to 9, 9 to 2, across
+* 50 ohm source, -400 mV to +400 mV at the pins from 6 ns to 206 ns, then one
+* level a cycle at code centres from 206 ns: hops 15 to 3, 3 to 9, 9 to 2, across
 * full scale, then 16 fixed pseudo-random codes. Open-circuit values are twice
 * the pin swing about 1.25 V, because the source and the termination divide it.
-Vinp inp_src 0 PWL(0 0.85 20n 0.85 220n 1.65
-+ 220.1n 1.0250 222n 1.0250 222.1n 1.3250 224n 1.3250 224.1n 0.9750 226n 0.9750
-+ 226.1n 0.8750 228n 0.8750 228.1n 1.6250 230n 1.6250 230.1n 0.8750 232n 0.8750
-+ 232.1n 1.2750 234n 1.2750 234.1n 1.2250 236n 1.2250 236.1n 1.2250 238n 1.2250
-+ 238.1n 1.3250 240n 1.3250 240.1n 1.0250 242n 1.0250 242.1n 1.4750 244n 1.4750
-+ 244.1n 1.6250 246n 1.6250 246.1n 1.0750 248n 1.0750 248.1n 0.9750 250n 0.9750
-+ 250.1n 0.9750 252n 0.9750 252.1n 0.8750 254n 0.8750 254.1n 1.4750 256n 1.4750
-+ 256.1n 1.3250 258n 1.3250 258.1n 0.9250 260n 0.9250 260.1n 1.2250 262n 1.2250
-+ 262.1n 1.4250 264n 1.4250 264.1n 1.2750 266n 1.2750 266.1n 1.1250)
+Vinp inp_src 0 PWL(0 0.85 6n 0.85 206n 1.65
++ 206.1n 1.0250 208n 1.0250 208.1n 1.3250 210n 1.3250 210.1n 0.9750 212n 0.9750
++ 212.1n 0.8750 214n 0.8750 214.1n 1.6250 216n 1.6250 216.1n 0.8750 218n 0.8750
++ 218.1n 1.2750 220n 1.2750 220.1n 1.2250 222n 1.2250 222.1n 1.2250 224n 1.2250
++ 224.1n 1.3250 226n 1.3250 226.1n 1.0250 228n 1.0250 228.1n 1.4750 230n 1.4750
++ 230.1n 1.6250 232n 1.6250 232.1n 1.0750 234n 1.0750 234.1n 0.9750 236n 0.9750
++ 236.1n 0.9750 238n 0.9750 238.1n 0.8750 240n 0.8750 240.1n 1.4750 242n 1.4750
++ 242.1n 1.3250 244n 1.3250 244.1n 0.9250 246n 0.9250 246.1n 1.2250 248n 1.2250
++ 248.1n 1.4250 250n 1.4250 250.1n 1.2750 252n 1.2750 252.1n 1.1250)
 Rinp inp_src inp 50
-Vinn inn_src 0 PWL(0 1.65 20n 1.65 220n 0.85
-+ 220.1n 1.4750 222n 1.4750 222.1n 1.1750 224n 1.1750 224.1n 1.5250 226n 1.5250
-+ 226.1n 1.6250 228n 1.6250 228.1n 0.8750 230n 0.8750 230.1n 1.6250 232n 1.6250
-+ 232.1n 1.2250 234n 1.2250 234.1n 1.2750 236n 1.2750 236.1n 1.2750 238n 1.2750
-+ 238.1n 1.1750 240n 1.1750 240.1n 1.4750 242n 1.4750 242.1n 1.0250 244n 1.0250
-+ 244.1n 0.8750 246n 0.8750 246.1n 1.4250 248n 1.4250 248.1n 1.5250 250n 1.5250
-+ 250.1n 1.5250 252n 1.5250 252.1n 1.6250 254n 1.6250 254.1n 1.0250 256n 1.0250
-+ 256.1n 1.1750 258n 1.1750 258.1n 1.5750 260n 1.5750 260.1n 1.2750 262n 1.2750
-+ 262.1n 1.0750 264n 1.0750 264.1n 1.2250 266n 1.2250 266.1n 1.3750)
+Vinn inn_src 0 PWL(0 1.65 6n 1.65 206n 0.85
++ 206.1n 1.4750 208n 1.4750 208.1n 1.1750 210n 1.1750 210.1n 1.5250 212n 1.5250
++ 212.1n 1.6250 214n 1.6250 214.1n 0.8750 216n 0.8750 216.1n 1.6250 218n 1.6250
++ 218.1n 1.2250 220n 1.2250 220.1n 1.2750 222n 1.2750 222.1n 1.2750 224n 1.2750
++ 224.1n 1.1750 226n 1.1750 226.1n 1.4750 228n 1.4750 228.1n 1.0250 230n 1.0250
++ 230.1n 0.8750 232n 0.8750 232.1n 1.4250 234n 1.4250 234.1n 1.5250 236n 1.5250
++ 236.1n 1.5250 238n 1.5250 238.1n 1.6250 240n 1.6250 240.1n 1.0250 242n 1.0250
++ 242.1n 1.1750 244n 1.1750 244.1n 1.5750 246n 1.5750 246.1n 1.2750 248n 1.2750
++ 248.1n 1.0750 250n 1.0750 250.1n 1.2250 252n 1.2250 252.1n 1.3750)
 Rinn inn_src inn 50
 
 * output loads
@@ -73,9 +73,9 @@ Xdut vdd 0 inp inn vrt vrb clk cal
 
 .control
 save v(clk) v(d0) v(d1) v(d2) v(d3) v(inp) v(inn) v(vdd) i(Vvdd) v(xdut.ckl1) v(xdut.q1) v(xdut.xarray.xcmp1.p3p) v(xdut.xarray.xcmp1.p3n) v(xdut.ckl8) v(xdut.q8) v(xdut.xarray.xcmp8.p3p) v(xdut.xarray.xcmp8.p3n) v(xdut.ckl12) v(xdut.q12) v(xdut.xarray.xcmp12.p3p) v(xdut.xarray.xcmp12.p3n) v(xdut.ckl13) v(xdut.q13) v(xdut.xarray.xcmp13.p3p) v(xdut.xarray.xcmp13.p3n) v(xdut.ckl14) v(xdut.q14) v(xdut.xarray.xcmp14.p3p) v(xdut.xarray.xcmp14.p3n) v(xdut.ckl15) v(xdut.q15) v(xdut.xarray.xcmp15.p3p) v(xdut.xarray.xcmp15.p3n)
-tran 100p 276n
+tran 100p 262n
 let supply_power = -v(vdd) * i(Vvdd)
-meas tran power_avg avg supply_power from=20n to=220n
+meas tran power_avg avg supply_power from=6n to=206n
 let power_mw = power_avg * 1e3
 echo "power_mw = $&power_mw"
 set wr_singlescale

@@ -11,9 +11,9 @@ XPIN INN CAL GATEN WELLN sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.20 as=23.20 p
 * The well follows the line with CAL low, so the PMOS has no body effect. With
 * CAL high it goes to VDD, so its junctions do not couple the line onto the held gate.
 XWIP INP CAL WELLP WELLP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, the well needs only its own charge
-XWVP VDD CALB WELLP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds the well on VDD against line edges while CAL is high
+XWVP VDD CALB WELLP VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.80 as=5.80 pd=40.58 ps=40.58 $ holds the well on VDD against line edges while CAL is high; 4 um let a 1010 line move the held gate by 22 to 25 mV at ss cold
 XWIN INN CAL WELLN WELLN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XWIP
-XWVN VDD CALB WELLN VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XWVP
+XWVN VDD CALB WELLN VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.80 as=5.80 pd=40.58 ps=40.58 $ matched to XWVP
 Cwellp WELLP VSS 20f $ n-well to substrate, estimate
 Cwelln WELLN VSS 20f $ n-well to substrate, estimate
 

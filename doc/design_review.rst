@@ -169,7 +169,7 @@ brought to the plan. A test marked *pending* is listed in
        reference gates are wired to those taps.
      - Rows ``calibration_1010`` (a ±400 mV 1010 pattern in step with CLK
        during the whole calibration, logic clocked from CLKDIV, every
-       corner; open at ss_cold, see finding 18) and ``calibration_pam4``
+       corner) and ``calibration_pam4``
        (seeded random PAM4 symbols, tt).
    * - 18
      - An input PMOS whose n-well is tied to INP couples the live line onto
@@ -177,13 +177,14 @@ brought to the plan. A test marked *pending* is listed in
        which turns a 2 µm tap switch's votes into noise.
      - major
      - The well is switched, to the input side while CAL is low and to VDD
-       while CAL is high. The tap switches hold the gate with an R·C of at
-       most 0.2 ns at taps 1 and 15 at 1.62 V, ss, -40 °C.
+       while CAL is high, through a 20 µm tie. The tap switches hold the
+       gate with an R·C of at most 0.2 ns at taps 1 and 15 at 1.62 V, ss,
+       -40 °C.
      - The live-link rows of finding 17, ``cal_settle``, and the held
        gate's R·C printed by ``input_ac`` (0.12 ns at tap 1 at ss_cold).
-       Open at ss_cold: through its 4 µm tie to VDD the well still carries
-       0.06 of each line edge to gate A, and ``calibration_1010`` reads 1.47
-       steps there (doc/failures/calibrate.md).
+       A first 4 µm tie to VDD let the well carry 0.06 of each line edge
+       to gate A, and ``calibration_1010`` read 1.47 steps at ss_cold; with
+       20 µm it reads 0.46 (the calibrate failure notes).
    * - 19
      - At slow and cold only the input PMOS conducts, and its resistance
        is 2.5 to 2.8 times higher at 1.05 V than at 1.45 V. Taken

@@ -45,7 +45,7 @@ def main(argv=None):
     parser.add_argument("--label", required=True, help="the run that made the data")
     parser.add_argument("--output", default=str(Path(__file__).resolve().parent / "converter_ramp.png"))
     args = parser.parse_args(argv)
-    ramp_plot(args.data, args.vdd, 20e-9, 220e-9, 100, args.output, args.label)
+    ramp_plot(args.data, args.vdd, 6e-9, 206e-9, 100, args.output, args.label)
 
 
 if __name__ == "__main__":

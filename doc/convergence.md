@@ -27,11 +27,11 @@ We ran the first 24 ns of the first cut's converter deck at tt under four settin
 
 Almost all of the time goes into Newton iterations, at about 28 ms each on this deck, and with KLU three quarters of that is device evaluation. KLU takes the same points as Sparse and cuts the factor time from 87 s to 12 s, so it is 2.7 times faster on this deck with the same waveforms (power 32.071 mW in both). Reading the netlist and expanding the subcircuits adds 26 s to every run.
 
-At the default trtol the step across every latch clock edge was 84 ps. Comparator 12's decision time (from its clock edge to 0.9 V between the regenerative nodes) then differed by up to 183 ps from the 10 ps run, while trtol=1 came within 0.9 ps of it. The 10 ps maximum step costs 1.37 times as many iterations as trtol=1, because it forces small steps through the whole cycle. We did not shorten the 20 ns before the ramp, which is 7% of the transient, because the codes, the plots and the first cut's records all count from it.
+At the default trtol the step across every latch clock edge was 84 ps. Comparator 12's decision time (from its clock edge to 0.9 V between the regenerative nodes) then differed by up to 183 ps from the 10 ps run, while trtol=1 came within 0.9 ps of it. The 10 ps maximum step costs 1.37 times as many iterations as trtol=1, because it forces small steps through the whole cycle. The 20 ns before the ramp, 7% of the transient, was later cut to 6 ns (below).
 
 ### Settings and results
 
-The converter deck runs `.options klu trtol=1` with `tran 100p 276n`, and the finer run takes trtol=0.5 on the same netlist (`FINER_converter`).
+The converter deck ran `.options klu trtol=1` with `tran 100p 276n` for the table below (now `tran 100p 262n`, see the shorter lead-in), and the finer run takes trtol=0.5 on the same netlist (`FINER_converter`).
 
 At every corner both settings read the same 100 ramp codes, the same 24 hop codes and the same checked latch decisions, with none against its chain output. Power agreed within 0.005 mW against the 40 mW limit, and the post script's chain gains (slope of the third preamplifier's output against the input at each crossing) within 0.1.
 
@@ -50,6 +50,21 @@ The same deck at the first cut's settings (a copy without the `.options` line) r
 ### After the switch and preamplifier changes
 
 The calibration switch on the signal gates and the preamplifier with narrow loads changed the converter's netlist, so its finer run was repeated at tt (`make convergence CONVERGENCE=converter CORNERS=tt JOBS=1`, run at low priority beside the CI run, about 3,000 CPU-s). Against the converter of the CI run of 8b1813b at sign-off settings it read the same 100 ramp codes, the same 24 hop codes and no latch decision against the chain output in 744, with power 31.886 against 31.890 mW and the chain gains within 0.1. The finer run was not repeated at ss_cold and ff_hot.
+
+### Shorter lead-in
+
+The ramp, the hops and the transient now start 14 ns earlier: the inputs hold their first level for 6 ns (three sampling edges) instead of 20 ns, and `tran 100p 262n` replaces `tran 100p 276n`. The operating point already holds the bias, references and ladder at their settled values, and the first threshold is crossed about 12 ns into the ramp. The settings are unchanged. We ran the deck before and after on the same netlist at every corner, with the input switch's 20 µm well ties in both (`signoff sim -j 3 signoff/levcal4.toml converter --corner tt,ss_cold,ff_hot` after; before, the same at tt and `-j 2` at ss_cold and ff_hot on a work tree of the previous commit with the same circuit change, all six runs at once on the eight cores with three other runs beside them):
+
+| Corner | Lead-in (ns) | Ramp codes | Hop codes | Decision errors | Power (mW) | Wall time (s) |
+|---|---|---|---|---|---|---|
+| tt | 20 | 16 present, 0 decreases | 0 wrong of 24 | 0 of 744 | 31.8899 | 2147 |
+| tt | 6 | identical to the 20 ns run | identical | 0 of 744 | 31.8900 | 2032 |
+| ss_cold | 20 | 16 present, 0 decreases | 0 wrong of 24 | 0 of 743 | 21.2144 | 2172 |
+| ss_cold | 6 | identical to the 20 ns run | identical | 0 of 743 | 21.2144 | 2132 |
+| ff_hot | 20 | 16 present, 0 decreases | 0 wrong of 24 | 0 of 744 | 49.1005 | 2047 |
+| ff_hot | 6 | identical to the 20 ns run | identical | 0 of 744 | 49.1007 | 1970 |
+
+"Identical" means the 100 ramp codes and the 24 hop codes are the same sample for sample. The runs saved 40 to 115 s a corner, less than the 5% of the transient that was cut would suggest, because the six runs shared the cores with others.
 
 ## Memory
 
@@ -79,6 +94,21 @@ The table above was made before the bench centred its staircase from the source-
 At ff, 1.98 V, 85 °C with resistors and capacitors high, a copy of the crossing's deck at `tran 5p` gave the same thresholds as at 10 ps (200.2468, 200.2468 and 201.2468 mV, 234 against 134 CPU-s), so the 1.0 mV spread recorded there for the corner crossings is not a time-step effect.
 
 After the preamplifier's overload recovery was made faster, the three cases land on the same staircase level at every corner. At tt both settings give 200.15 mV for all three thresholds (`signoff sim signoff/levcal4.toml memory --corner tt`, 95 CPU-s, against `make convergence CONVERGENCE=memory CORNERS=tt JOBS=1`, 183 CPU-s with make and signoff). The finer run was not repeated at ss_cold and ff_hot.
+
+### Shorter lead-in
+
+The ramp, the hops and the transient now start 14 ns earlier: the inputs hold their first level for 6 ns (three sampling edges) instead of 20 ns, and `tran 100p 262n` replaces `tran 100p 276n`. The operating point already holds the bias, references and ladder at their settled values, and the first threshold is crossed about 12 ns into the ramp. The settings are unchanged. We ran the deck before and after on the same netlist at every corner, with the input switch's 20 µm well ties in both (`signoff sim -j 3 signoff/levcal4.toml converter --corner tt,ss_cold,ff_hot` after; before, the same at tt and `-j 2` at ss_cold and ff_hot on a work tree of the previous commit with the same circuit change, all six runs at once on the eight cores with three other runs beside them):
+
+| Corner | Lead-in (ns) | Ramp codes | Hop codes | Decision errors | Power (mW) | Wall time (s) |
+|---|---|---|---|---|---|---|
+| tt | 20 | 16 present, 0 decreases | 0 wrong of 24 | 0 of 744 | 31.8899 | 2147 |
+| tt | 6 | identical to the 20 ns run | identical | 0 of 744 | 31.8900 | 2032 |
+| ss_cold | 20 | 16 present, 0 decreases | 0 wrong of 24 | 0 of 743 | 21.2144 | 2172 |
+| ss_cold | 6 | identical to the 20 ns run | identical | 0 of 743 | 21.2144 | 2132 |
+| ff_hot | 20 | 16 present, 0 decreases | 0 wrong of 24 | 0 of 744 | 49.1005 | 2047 |
+| ff_hot | 6 | identical to the 20 ns run | identical | 0 of 744 | 49.1007 | 1970 |
+
+"Identical" means the 100 ramp codes and the 24 hop codes are the same sample for sample. The runs saved 40 to 115 s a corner, less than the 5% of the transient that was cut would suggest, because the six runs shared the cores with others.
 
 ## Resolve
 

@@ -21,7 +21,7 @@ make crossings CROSSINGS="resolve memory clock_tree converter" CROSSING_CORNERS=
 
 The first line runs the benches of every block at the three crossings of supply and passives, one bench after the other, each into build/signoff/cx_BENCH.CORNERS. `make crossings` prints the CPU time of each bench over its corners (user and system time of `signoff sim` and its ngspice runs). A missed row does not stop the benches after it, but the target then fails. signoff sim takes at least two mismatch samples, so the calibrate bench runs two samples a corner where one would do.
 
-The crossings were run twice. The first pass ran on the first cut (calibration switch on the reference side, the first preamplifier) and found two misses and one stop, described under "Misses and mends" below. The table gives the second pass, on the design as it now stands (switch on the signal gates, preamplifier with narrow loads), for every bench that the two changes can move. The bias, the trim reference and the clock tree did not change, so their figures come from the first pass. Each line names its command. Several of these ran at low priority beside the CI run, so their CPU is an upper bound.
+The crossings were run twice, and input_ac, cal_settle and calibrate_1010 once more after a later change (below). The first pass ran on the first cut (calibration switch on the reference side, the first preamplifier) and found two misses and one stop, described under "Misses and mends" below. The table gives the second pass, on the design as it now stands (switch on the signal gates, preamplifier with narrow loads), for every bench that the two changes can move. The bias, the trim reference and the clock tree did not change, so their figures come from the first pass. Each line names its command. Several of these ran at low priority beside the CI run, so their CPU is an upper bound.
 
 | Bench | Corners | Command |
 |---|---|---|
@@ -34,6 +34,8 @@ The crossings were run twice. The first pass ran on the first cut (calibration s
 | trim | the three crossings | `make crossings CROSSINGS=trim CROSSING_CORNERS=ff_hot_1v62 JOBS=1`, and the same with `CROSSING_CORNERS=ss_cold_rc_low,ff_hot_rc_high` |
 | calibrate | the three crossings, two samples | `make crossings CROSSINGS=calibrate JOBS=3` |
 | converter | sf, fs, ff_hot_1v62 | `make crossings CROSSINGS=converter CROSSING_CORNERS=sf,fs,ff_hot_1v62 JOBS=3` |
+| input_ac, cal_settle (third pass) | the three crossings | `make crossings CROSSINGS="input_ac cal_settle" JOBS=3` |
+| calibrate_1010 | the three crossings | `make crossings CROSSINGS=calibrate_1010 JOBS=3` |
 
 ## Results
 
@@ -41,8 +43,8 @@ CPU is the sum over the corners of the run.
 
 | Block | Bench | Row and limit | ff_hot_1v62 | ss_cold_rc_low | ff_hot_rc_high | sf | fs | Result | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| input path | input_ac | input_bandwidth ≥ 2 GHz | 8.20 | 3.39 | 8.58 | | | met | 46 |
-| | | input_delay_spread ≤ 5 ps | 12.9 | 18.0 | 12.5 | | | missed, as at every sign-off corner | |
+| input path | input_ac | input_bandwidth ≥ 2 GHz | 8.07 | 3.32 | 8.41 | | | met | 43 |
+| | | input_delay_spread ≤ 5 ps | 13.3 | 18.5 | 12.9 | | | missed, as at every sign-off corner | |
 | bias | startup | bias_startup ≤ 2000 ns | 242.5 | 812.5 | 222.5 | | | met | 21 |
 | trim reference | trim_ref_ac | trim_reference_stability ≥ 60° | 88.1 | 87.6 | 87.4 | | | met | 24 |
 | trim reference | trim_ref_op | trim_ref_saturation ≥ 50 mV | 106.8 | 92.6 | 149.5 | | | met | 4 |
@@ -54,17 +56,20 @@ CPU is the sum over the corners of the run.
 | latch | memory | latch_memory ≤ 0.625 mV | 0.0005 | 0.10 | 0.0008 | 0.0006 | 0.10 | met | 363 and 216 |
 | trim DAC | trim | trim_step 2 to 3 mV | 3.05 to 3.08 | 2.57 to 2.62 | 2.20 to 2.21 | | | missed at ff_hot_1v62 | 290 and 524 |
 | | | trim_range ≥ 4 sigma | 6.23 to 7.39 | 6.03 to 7.29 | 4.84 to 5.62 | | | met | |
-| calibration switch | cal_settle | gate_settle_cal ≤ 80 ns | 0.534 at 10 ps | 0.969 | 0.545 | | | met, see below | 124 |
-| | | gate_settle_done ≤ 80 ns | 0.962 at 10 ps | 0.953 | 1.456 | | | met, see below | |
+| calibration switch | cal_settle | gate_settle_cal ≤ 80 ns | 0.716 at 10 ps | 1.480 | 0.642 | | | met, see below | 111 |
+| | | gate_settle_done ≤ 80 ns | 1.088 at 10 ps | 1.222 | 1.604 | | | met, see below | |
 | clock tree | clock_tree | latch_clock_skew ≤ 5 ps | 0.924 | 0.902 | 0.954 | 0.911 | 0.905 | met | 191 and 139 |
 | | | therm_hold_window ≥ 100 ps | 352.7 | 534.0 | 263.2 | 329.3 | 360.8 | met | |
 | calibration | calibrate | calibration ≤ 1 step, samples 1 and 2 | 0.11 to 0.48 | 0.25 to 0.37 | 0.40 to 0.43 | | | met | 1032 |
+| calibration on a live line | calibrate_1010 | calibration_1010 ≤ 1 step, nominal comparator | 0.471 | 0.487 | 0.469 | | | met | 951 |
 | encoder and whole macro | converter | converter_codes 16, converter_monotonic 0 | 16, 0 | | | 16, 0 | 16, 0 | met | 6970 |
 | | | converter_hops 0, latch_decisions 0 | 0, 0 of 744 | | | 0, 0 of 744 | 0, 0 of 744 | met | |
 
 A range is the spread over the points, comparators or ramps that the bench prints at that corner. The startup figure is that of the 1 µs supply ramp. The 100 µs ramp settled at once (0 ns) at every crossing, with the tail currents at 107 to 150 µA (preamplifier copy) and 64 to 96 µA (DDA copy). The converter's power came out 35.07 mW at ff_hot_1v62, 31.44 mW at sf and 32.35 mW at fs, where the power row does not apply. The calibrate bench ended at codes 12 and 13 (ff_hot_1v62), 12 and 12 (ss_cold_rc_low) and 11 and 11 (ff_hot_rc_high).
 
-At ff_hot_1v62 the cal_settle deck stops at its sign-off step of 20 ps with "Timestep too small" at 131 ns, during the CAL-high phase at a latch clock edge, on both the first and the second pass. A copy at a 10 ps step and a copy with Gear integration both run through and agree (0.534 and 0.535 ns after CAL rises, 0.960 and 0.962 ns after it falls). The deck keeps 20 ps, which runs through at every sign-off corner.
+At ff_hot_1v62 the cal_settle deck stops at its sign-off step of 20 ps with "Timestep too small" at 131 ns, during the CAL-high phase at a latch clock edge, on every pass. On the second pass a copy at a 10 ps step and a copy with Gear integration both ran through and agreed (0.534 and 0.535 ns after CAL rises, 0.960 and 0.962 ns after it falls). The deck keeps 20 ps, which runs through at every sign-off corner.
+
+The input_ac and cal_settle rows above come from the third pass, after the input switch's well ties to VDD were widened from 4 to 20 µm (`make crossings CROSSINGS="input_ac cal_settle" JOBS=3`). cal_settle again stopped at ff_hot_1v62, and a copy of that run folder's deck at a 10 ps step, run by hand under the same init, gave the figures in the table. The live-line calibration ran at the three crossings for the first time after that change (`make crossings CROSSINGS=calibrate_1010 JOBS=3`): it ended at codes 15, 16 and 15 (-1.44, +1.26 and -1.03 mV) at ff_hot_1v62, ss_cold_rc_low and ff_hot_rc_high. The other benches were not run again at the crossings for that change, which touches only the input switch's wells.
 
 The trim DAC is judged by the trim bench, not by trim_map. Only the trim bench draws the 40 mismatch samples that give the pre-trim offset sigma, and trim_range is the range in units of that sigma at the same corner. trim_map runs one comparator array without mismatch and reads the move of threshold 15 for a code change, which checks the TRIM mapping rather than the step and range.
 

@@ -26,7 +26,7 @@ The trim DAC steers five binary-weighted NMOS currents (1 to 16 units of about 1
 
 Each DAC also has a centring unit, one more unit source of the LSB size and so worth half a step. While CAL is high it draws its current from the first preamplifier's negative output, which lowers the threshold by half a step, and while CAL is low it runs into VDD and has no differential effect. The search keeps the largest code whose threshold in CAL mode lies below zero, so after CAL falls the threshold lies within half a step of zero on either side. For example, a comparator whose CAL-mode threshold at code 13 is -1.2 mV ends at code 13 and sits at +0.05 mV in normal operation with a 2.5 mV step.
 
-The calibration switch sits on the DDA's signal gates, and the reference gates are wired to taps k and 16-k. With CAL low, an input switch joins each signal gate to its line. It is an 80/0.15 µm PMOS beside a 10/0.15 µm NMOS, and the PMOS has an n-well of its own that a small PMOS ties to the line side, so the device has no body effect at 1.05 V. With CAL high the input switches open, their wells go to VDD so that their junctions do not couple the line onto the held gates, and tap switches (a 20 µm PMOS in a switched well beside a 4 µm NMOS) tie the signal gate of pair A to tap k and that of pair B to tap 16-k. Each pair then sees one tap on both gates, and the latch output is the sign of the offset plus the trim whatever the line carries. The held gate settles to its tap with an R·C of 0.12 ns at tap 1 at ss_cold.
+The calibration switch sits on the DDA's signal gates, and the reference gates are wired to taps k and 16-k. With CAL low, an input switch joins each signal gate to its line. It is an 80/0.15 µm PMOS beside a 10/0.15 µm NMOS, and the PMOS has an n-well of its own that a small PMOS ties to the line side, so the device has no body effect at 1.05 V. With CAL high the input switches open, their wells go to VDD through a 20 µm PMOS so that their junctions do not couple the line onto the held gates, and tap switches (a 20 µm PMOS in a switched well beside a 4 µm NMOS) tie the signal gate of pair A to tap k and that of pair B to tap 16-k. Each pair then sees one tap on both gates, and the latch output is the sign of the offset plus the trim whatever the line carries. The held gate settles to its tap with an R·C of 0.12 ns at tap 1 at ss_cold.
 
 ### Bias and trim reference
 
@@ -44,7 +44,7 @@ The stopped-clock check does not sample CLKDIV on the logic clock. CLKDIV clocks
 
 ## Use
 
-The input may carry data while CAL is high. A reset on a live link trims each comparator to its own offset, because the input switches are open and the signal gates sit on the comparator's own taps (the calibrate bench shows the same residual with a 1010 pattern or random PAM4 symbols on the line as with an idle line). VRT and VRB must be 1.45 V and 1.05 V from a low-impedance reference.
+The input may carry data while CAL is high. A reset on a live link trims each comparator to its own offset, because the input switches are open and the signal gates sit on the comparator's own taps (the calibrate bench ends the nominal comparator within about half a trim step with a 1010 pattern on the line at every corner, and with random PAM4 symbols at tt). VRT and VRB must be 1.45 V and 1.05 V from a low-impedance reference.
 
 The comparators do not see the input at the same instant. The mean of a comparator's INP and INN path delays at its own crossing is 14 ps longer at comparators 1 and 15 than at comparator 8 at tt, and 21 ps at ss_cold, against the 5 ps that the design allows. About 12 ps of it comes from the comparators' places on the input line and the rest from the input PMOS near its threshold at 1.05 V, slow and cold. On a near-Nyquist input this moves the outer thresholds by several millivolts, so it is listed as open.
 

@@ -8,7 +8,7 @@ The first cut left the signal gates on the line and put the switch on the refere
 
 ## Input well
 
-A PMOS with its n-well on VDD passes 1.05 V at 1.62 V, ss, -40 °C only with kilohms, because of 0.57 V of body bias. The input PMOS therefore has its own n-well. With CAL low, a small PMOS ties that well to the line side of the switch, so the device has no body effect. If the well stayed on the line with CAL high, its junctions would couple the line onto the held gate. For a 20 µm device that is about 14 fF of gate-side junction against about 35 fF on the gate, so about 0.4 of every line edge (320 mV on a full PAM4 swing, 128 trim steps), which a 2 µm tap switch would restore only within about half a symbol. The search would then vote on the data again. With CAL high a second PMOS, in the VDD well, moves the well to VDD. The tap switch PMOS has the mirror arrangement: its well is on the tap with CAL high, and on VDD with CAL low, so its gate-side junction never forward-biases while the gate follows the line. With the wells switched, the calibrate bench ends at the same code and within a microvolt of the same residual with a 1010 pattern or random PAM4 symbols on the line as with an idle line, at every corner (the calibrate failure notes).
+A PMOS with its n-well on VDD passes 1.05 V at 1.62 V, ss, -40 °C only with kilohms, because of 0.57 V of body bias. The input PMOS therefore has its own n-well. With CAL low, a small PMOS ties that well to the line side of the switch, so the device has no body effect. If the well stayed on the line with CAL high, its junctions would couple the line onto the held gate. For a 20 µm device that is about 14 fF of gate-side junction against about 35 fF on the gate, so about 0.4 of every line edge (320 mV on a full PAM4 swing, 128 trim steps), which a 2 µm tap switch would restore only within about half a symbol. The search would then vote on the data again. With CAL high a second PMOS, in the VDD well, moves the well to VDD. The tap switch PMOS has the mirror arrangement: its well is on the tap with CAL high, and on VDD with CAL low, so its gate-side junction never forward-biases while the gate follows the line. With the wells switched, the calibrate bench ended at the same code and within a microvolt of the same residual with a 1010 pattern or random PAM4 symbols on the line as with an idle line, at every corner, with the first cut's preamplifier. With the faster preamplifier a 4 µm tie to VDD let each line edge move the well and, through the gate-side junction, the held gate, and the 1010 line at ss_cold ended 1.47 steps off; the tie is now 20 µm, and every live case ends within about half a step (the calibrate failure notes).
 
 ## Sizes
 
@@ -17,7 +17,7 @@ A PMOS with its n-well on VDD passes 1.05 V at 1.62 V, ss, -40 °C only with kil
 | Input PMOS (XPIP, XPIN) | 80/0.15 | carries the low end of the range at ss_cold, where the NMOS is off |
 | Input NMOS (XNIP, XNIN) | 10/0.15 | helps at tt and ff_hot |
 | Input well to line (XWIP, XWIN) | 1/0.15 | a larger tie made the delay spread worse (below) |
-| Input well to VDD (XWVP, XWVN) | 4/0.15 | holds the well against line edges while CAL is high |
+| Input well to VDD (XWVP, XWVN) | 20/0.15 | holds the well against line edges while CAL is high; 4 µm left 22 to 25 mV on gate A at ss_cold |
 | Tap PMOS (XPTP, XPTN) | 20/0.15 | held gate R·C at tap 1, ss_cold |
 | Tap NMOS (XNTP, XNTN) | 4/0.15 | lower taps at tt and ff_hot |
 | Tap well to tap (XWTP, XWTN) | 4/0.15 | near threshold at tap 1, ss_cold |
@@ -27,11 +27,11 @@ The held-gate R·C comes from the input AC bench with CAL high and the line idle
 
 | Corner | Tap 1 R (Ω) | Tap 1 R·C (ns) | Tap 15 R (Ω) | Tap 15 R·C (ns) |
 |---|---|---|---|---|
-| tt | 563 | 0.052 | 280 | 0.030 |
-| ss_cold | 1310 | 0.121 | 331 | 0.036 |
-| ff_hot | 324 | 0.031 | 243 | 0.025 |
+| tt | 563 | 0.055 | 280 | 0.033 |
+| ss_cold | 1310 | 0.125 | 331 | 0.040 |
+| ff_hot | 324 | 0.032 | 243 | 0.027 |
 
-These come from `signoff sim -j 2 signoff/levcal4.toml input_ac --corner tt,ss_cold,ff_hot`. The limit is 0.2 ns at taps 1 and 15 at ss_cold. The gate settling bench (`signoff sim -j 2 signoff/levcal4.toml cal_settle --corner tt,ss_cold,ff_hot`) also prints a settling constant of each held gate after CAL rises, taken between 2.5 mV and 0.25 mV of error. At ss_cold it is longer (0.30 ns at tap 1, 0.20 ns at tap 15), because both wells are still moving then. At tt and ff_hot it is 0.07 to 0.08 ns.
+These come from `signoff sim -j 3 signoff/levcal4.toml input_ac cal_settle --corner tt,ss_cold,ff_hot` with the 20 µm well ties (with 4 µm ties the R·C was 0.052, 0.121 and 0.031 ns at tap 1). The same run gives the lowest input bandwidth as 6.13, 2.63 and 8.53 GHz (2.69 GHz at ss_cold with 4 µm ties, whose drain junction now loads the well less than the 20 µm one does), the delay spread as 14.3, 21.5 and 12.9 ps, and the gate settling times as 0.86, 1.48 and 0.63 ns after CAL rises and 1.59, 1.22 and 1.60 ns after it falls. The limit is 0.2 ns at taps 1 and 15 at ss_cold. The gate settling bench (`signoff sim -j 2 signoff/levcal4.toml cal_settle --corner tt,ss_cold,ff_hot`) also prints a settling constant of each held gate after CAL rises, taken between 2.5 mV and 0.25 mV of error. At ss_cold it is longer (0.30 ns at tap 1, 0.20 ns at tap 15), because both wells are still moving then. At tt and ff_hot it is 0.07 to 0.08 ns.
 
 ## Delay spread
 
