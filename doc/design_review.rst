@@ -196,7 +196,7 @@ brought to the plan. A test marked *pending* is listed in
        comparators, and the model applies it as a time shift in the SNDR
        run.
      - Row ``input_delay_spread`` (``input_ac``, every corner), open: the
-       spread is 13.9, 21.0 and 12.6 ps at tt, ss_cold and ff_hot, of which
+       spread is 14.3, 21.5 and 12.9 ps at tt, ss_cold and ff_hot, of which
        about 12 ps is the comparators' places on the input line. Three
        widths of the input PMOS were tried (doc/failures/cal_switch.md).
    * - 20

@@ -8,7 +8,7 @@ All figures on this page come from transistor-level simulation of the schematic 
 
 ### Signal path
 
-The two 50 Ω termination resistors (res_generic_po, 10/10.3 µm) meet at a centre tap that a 20 kΩ res_high_po divider holds at (VRT+VRB)/2. With the reference at 1.45 and 1.05 V the input common mode is 1.25 V. The input pair runs along the fifteen comparators on metal 3 and enters at comparator 8. Each comparator's signal gates hang on it through that comparator's input switch, and the bandwidth from the pins to the signal gates of comparators 1 and 15 is at least 2.7 GHz at every corner (6.3 GHz at tt).
+The two 50 Ω termination resistors (res_generic_po, 10/10.3 µm) meet at a centre tap that a 20 kΩ res_high_po divider holds at (VRT+VRB)/2. With the reference at 1.45 and 1.05 V the input common mode is 1.25 V. The input pair runs along the fifteen comparators on metal 3 and enters at comparator 8. Each comparator's signal gates hang on it through that comparator's input switch, and the bandwidth from the pins to the signal gates of comparators 1 and 15 is at least 2.6 GHz at every corner (6.1 GHz at tt).
 
 The ladder has sixteen res_high_po segments of about 50 Ω, so it draws about 0.5 mA from the reference, and every tap carries a 0.5 pF MIM capacitor against latch kickback. Comparator k compares INP-INN with tap k minus tap 16-k, which is (k-8)·50 mV.
 
@@ -46,10 +46,10 @@ The stopped-clock check does not sample CLKDIV on the logic clock. CLKDIV clocks
 
 The input may carry data while CAL is high. A reset on a live link trims each comparator to its own offset, because the input switches are open and the signal gates sit on the comparator's own taps (the calibrate bench ends the nominal comparator within about half a trim step with a 1010 pattern on the line at every corner, and with random PAM4 symbols at tt). VRT and VRB must be 1.45 V and 1.05 V from a low-impedance reference.
 
-The comparators do not see the input at the same instant. The mean of a comparator's INP and INN path delays at its own crossing is 14 ps longer at comparators 1 and 15 than at comparator 8 at tt, and 21 ps at ss_cold, against the 5 ps that the design allows. About 12 ps of it comes from the comparators' places on the input line and the rest from the input PMOS near its threshold at 1.05 V, slow and cold. On a near-Nyquist input this moves the outer thresholds by several millivolts, so it is listed as open.
+The comparators do not see the input at the same instant. The mean of a comparator's INP and INN path delays at its own crossing is up to 14.3 ps longer at comparators 1 and 15 than at comparator 8 at tt, and 21.5 ps at ss_cold, against the 5 ps that the design allows. About 12 ps of it comes from the comparators' places on the input line and the rest from the input PMOS near its threshold at 1.05 V, slow and cold. On a near-Nyquist input this moves the outer thresholds by several millivolts, so it is listed as open.
 
 ## Plots
 
 ![Converter transfer on the full-scale ramp](converter_ramp.png)
 
-The plot is written by `doc/plots.py` from the waveforms of the converter bench at tt in the CI run of commit 471c43f (`signoff run signoff/levcal4.toml`, 2026-12-21, schematic netlists, every trim code at 16).
+The plot is written by `doc/plots.py` from the waveforms of the converter bench at tt in the CI run of commit b1428be (`signoff run signoff/levcal4.toml`, 2026-12-21, schematic netlists, every trim code at 16).

@@ -119,4 +119,4 @@ The ties are now 20 µm in circuits/cal_switch.spice. We ran both live rows agai
 | tt | PAM4 | 16 | +1.1682 mV (0.479 steps) | 2.4366 mV | 138 |
 | ff_hot | PAM4 | 16 | +1.2633 mV (0.479 steps) | 2.6389 mV | 124 |
 
-Every case ends within one step. The idle line leaves this comparator at code 16 at every corner, so the 1010 line still moves the last vote at tt and ff_hot by one code, to the neighbour on the other side of the threshold; the residual stays about half a step because codes 15 and 16 straddle the comparator's offset. The same commands ran input_ac and cal_settle at the three corners (the calibration switch failure notes), and the converter at all three corners (the converter failure notes). The PAM4 row holds at tt only; ff_hot ran because the command named it.
+Every case ends within one step. The idle line leaves this comparator at code 16 at every corner, so the 1010 line still moves the last vote at tt and ff_hot by one code, to the neighbour on the other side of the threshold; the residual stays about half a step because codes 15 and 16 straddle the comparator's offset. input_ac and cal_settle also ran at the three corners (the calibration switch failure notes give the command), and the converter ran at all three corners with the same ties (the convergence record, "Shorter lead-in"). The PAM4 row holds at tt only; ff_hot ran because the command named it.
