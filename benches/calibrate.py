@@ -57,10 +57,12 @@ STEP_SPAN_V = 16e-3
 STEP_RAMP_NS = 80.0
 STEP_SETTLE_NS = 20.0
 
-# Largest time step of the run, and the finer one of the convergence check.
-# With the XSPICE bridges in the deck ngspice steps by breakpoints and this
-# limit alone, so trtol changes nothing here.
-TIME_STEPS = {"signoff": 200e-12, "finer": 20e-12}
+# Largest time step of the run for each line, and the finer one of the
+# convergence check. With the XSPICE bridges in the deck ngspice steps by
+# breakpoints and this limit alone, so trtol changes nothing here. At 200 ps
+# the 1010 line ended one code off the 20 ps run at tt and ff_hot; 100 ps
+# gives the 20 ps codes and residuals at every corner.
+TIME_STEPS = {"idle": 200e-12, "1010": 100e-12, "pam4": 100e-12, "finer": 20e-12}
 
 
 def parse_figures(text):
@@ -398,7 +400,7 @@ def logic_clock(line):
 
 def main():
     arguments = parse_arguments()
-    time_step = TIME_STEPS["finer" if arguments.finer else "signoff"]
+    time_step = TIME_STEPS["finer" if arguments.finer else arguments.line]
 
     root = Path.cwd()
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()

@@ -149,7 +149,8 @@ def test_trim_moves_ask_for_one_code_down_then_one_up():
 
 
 def test_finer_step_is_at_most_half():
-    assert 0 < calibrate.TIME_STEPS["finer"] <= calibrate.TIME_STEPS["signoff"] / 2
+    for line in calibrate.LINES:
+        assert 0 < calibrate.TIME_STEPS["finer"] <= calibrate.TIME_STEPS[line] / 2
 
 
 def test_log_keeps_figures_around_a_failed_measure():

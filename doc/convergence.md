@@ -190,3 +190,16 @@ With the first cut's switch on the reference side both cases failed at both step
 
 A copy of that version with 0 V in place of the 1010 pattern stopped at once in its finer run with "Timestep too small" at 81.975 ns, the third falling edge of CLKDIV and the logic clock, and ran through once CLKDIV and the logic clock had 100 ps edges in place of 50 ps. Every run with a pattern on the line went through at both steps, so the bench keeps its 50 ps edges.
 
+### After the 20 µm well ties
+
+With the input switch's well ties widened to 20 µm, the 1010 line at the sign-off step of 200 ps ended at code 15 at tt and ff_hot, one code below the idle line. The finer run at 20 ps ended at code 16 at every corner, as on the idle line, so the code 15 came from the step: the line's edges and the latch clock fall in the same 200 ps steps, and one vote near the comparator's null went the other way. We ran the same deck at 100 and 50 ps largest steps on work trees of this commit with only that number changed (`signoff sim -j 3 signoff/levcal4.toml calibrate_1010 --corner tt,ss_cold,ff_hot` in each), and the finer run with `make convergence CONVERGENCE=calibrate_1010 CORNERS=tt,ss_cold,ff_hot JOBS=3` and `make convergence CONVERGENCE=calibrate_pam4 CORNERS=tt`. Up to eight runs shared the eight cores, so the CPU figures are high.
+
+| Bench | Corner | Code at 200 / 100 / 50 / 20 ps | Residual (mV) at 200 / 100 / 50 / 20 ps | CPU (s) at 200 / 100 / 50 / 20 ps |
+|---|---|---|---|---|
+| calibrate_1010 | tt | 15 / 16 / 16 / 16 | -1.2288 / +1.1683 / +1.1682 / +1.1683 | 254 / 271 / 315 / 381 |
+| calibrate_1010 | ss_cold | 16 / 16 / 16 / 16 | +1.0784 / +1.0799 / +1.0799 / +1.0792 | 244 / 263 / 321 / 380 |
+| calibrate_1010 | ff_hot | 15 / 16 / 16 / 16 | -1.2381 / +1.2633 / +1.2634 / +1.2632 | 230 / 253 / 319 / 385 |
+| calibrate_pam4 | tt | 16 / - / - / 16 | +1.1682 / - / - / +1.1683 | 120 / - / - / 165 |
+
+The 200 ps figures are those of the CI run of b1428be. Both live-line cases now run at a largest step of 100 ps, which gives the 20 ps codes and residuals within 0.001 mV at every corner for about 10% more CPU; the idle case keeps 200 ps, where its finer runs agree (above). Both live-line rows were met at 200 ps too, but their figures rested on a decision taken inside one step.
+

@@ -61,7 +61,7 @@ CPU is the sum over the corners of the run.
 | clock tree | clock_tree | latch_clock_skew ≤ 5 ps | 0.924 | 0.902 | 0.954 | 0.911 | 0.905 | met | 191 and 139 |
 | | | therm_hold_window ≥ 100 ps | 352.7 | 534.0 | 263.2 | 329.3 | 360.8 | met | |
 | calibration | calibrate | calibration ≤ 1 step, samples 1 and 2 | 0.11 to 0.48 | 0.25 to 0.37 | 0.40 to 0.43 | | | met | 1032 |
-| calibration on a live line | calibrate_1010 | calibration_1010 ≤ 1 step, nominal comparator | 0.471 | 0.487 | 0.469 | | | met | 951 |
+| calibration on a live line | calibrate_1010 | calibration_1010 ≤ 1 step, nominal comparator | 0.479 | 0.487 | 0.489 | | | met | 774 |
 | encoder and whole macro | converter | converter_codes 16, converter_monotonic 0 | 16, 0 | | | 16, 0 | 16, 0 | met | 6970 |
 | | | converter_hops 0, latch_decisions 0 | 0, 0 of 744 | | | 0, 0 of 744 | 0, 0 of 744 | met | |
 
@@ -69,7 +69,7 @@ A range is the spread over the points, comparators or ramps that the bench print
 
 At ff_hot_1v62 the cal_settle deck stops at its sign-off step of 20 ps with "Timestep too small" at 131 ns, during the CAL-high phase at a latch clock edge, on every pass. On the second pass a copy at a 10 ps step and a copy with Gear integration both ran through and agreed (0.534 and 0.535 ns after CAL rises, 0.960 and 0.962 ns after it falls). The deck keeps 20 ps, which runs through at every sign-off corner.
 
-The input_ac and cal_settle rows above come from the third pass, after the input switch's well ties to VDD were widened from 4 to 20 µm (`make crossings CROSSINGS="input_ac cal_settle" JOBS=3`). cal_settle again stopped at ff_hot_1v62, and a copy of that run folder's deck at a 10 ps step, run by hand under the same init, gave the figures in the table. The live-line calibration ran at the three crossings for the first time after that change (`make crossings CROSSINGS=calibrate_1010 JOBS=3`): it ended at codes 15, 16 and 15 (-1.44, +1.26 and -1.03 mV) at ff_hot_1v62, ss_cold_rc_low and ff_hot_rc_high. The other benches were not run again at the crossings for that change, which touches only the input switch's wells.
+The input_ac and cal_settle rows above come from the third pass, after the input switch's well ties to VDD were widened from 4 to 20 µm (`make crossings CROSSINGS="input_ac cal_settle" JOBS=3`). cal_settle again stopped at ff_hot_1v62, and a copy of that run folder's deck at a 10 ps step, run by hand under the same init, gave the figures in the table. The live-line calibration ran at the three crossings for the first time after that change (`make crossings CROSSINGS=calibrate_1010 JOBS=3`). At the bench's former 200 ps step it ended at codes 15, 16 and 15 (-1.44, +1.26 and -1.03 mV) at ff_hot_1v62, ss_cold_rc_low and ff_hot_rc_high; at its present 100 ps step (the convergence record, "After the 20 µm well ties"), which the table gives, at code 16 at all three (+1.46, +1.26 and +1.07 mV), as the idle line does at the sign-off corners. The other benches were not run again at the crossings for that change, which touches only the input switch's wells.
 
 The trim DAC is judged by the trim bench, not by trim_map. Only the trim bench draws the 40 mismatch samples that give the pre-trim offset sigma, and trim_range is the range in units of that sigma at the same corner. trim_map runs one comparator array without mismatch and reads the move of threshold 15 for a code change, which checks the TRIM mapping rather than the step and range.
 

@@ -109,7 +109,7 @@ A copy of that deck with the two well ties to VDD (XWVP and XWVN in the calibrat
 
 ### The 20 µm well ties in the design
 
-The ties are now 20 µm in circuits/cal_switch.spice. We ran both live rows again at every corner (`signoff sim -j 1 signoff/levcal4.toml calibrate_1010 --corner ss_cold`, then `signoff sim -j 3 signoff/levcal4.toml calibrate_1010 calibrate_pam4 --corner tt,ff_hot`):
+The ties are now 20 µm in circuits/cal_switch.spice. We ran both live rows again at every corner, still at the bench's 200 ps largest step (`signoff sim -j 1 signoff/levcal4.toml calibrate_1010 --corner ss_cold`, then `signoff sim -j 3 signoff/levcal4.toml calibrate_1010 calibrate_pam4 --corner tt,ff_hot`):
 
 | Corner | Line | Code | Residual | Trim step | CPU (s) |
 |---|---|---|---|---|---|
@@ -119,4 +119,4 @@ The ties are now 20 µm in circuits/cal_switch.spice. We ran both live rows agai
 | tt | PAM4 | 16 | +1.1682 mV (0.479 steps) | 2.4366 mV | 138 |
 | ff_hot | PAM4 | 16 | +1.2633 mV (0.479 steps) | 2.6389 mV | 124 |
 
-Every case ends within one step. The idle line leaves this comparator at code 16 at every corner, so the 1010 line still moves the last vote at tt and ff_hot by one code, to the neighbour on the other side of the threshold; the residual stays about half a step because codes 15 and 16 straddle the comparator's offset. input_ac and cal_settle also ran at the three corners (the calibration switch failure notes give the command), and the converter ran at all three corners with the same ties (the convergence record, "Shorter lead-in"). The PAM4 row holds at tt only; ff_hot ran because the command named it.
+Every case ends within one step. The idle line leaves this comparator at code 16 at every corner, and the 1010 line at first seemed to move the last vote at tt and ff_hot by one code. The finer run at 20 ps ended at code 16 at every corner, and so did runs at 100 and 50 ps, so that code 15 was a decision inside one 200 ps step, not the circuit. The live-line cases now run at a largest step of 100 ps (the convergence record, "After the 20 µm well ties"), and end at code 16 at every corner. input_ac and cal_settle also ran at the three corners (the calibration switch failure notes give the command), and the converter ran at all three corners with the same ties (the convergence record, "Shorter lead-in"). The PAM4 row holds at tt only; ff_hot ran because the command named it.
