@@ -64,7 +64,7 @@ The ramp, the hops and the transient now start 14 ns earlier: the inputs hold th
 | ff_hot | 20 | 16 present, 0 decreases | 0 wrong of 24 | 0 of 744 | 49.1005 | 2047 |
 | ff_hot | 6 | identical to the 20 ns run | identical | 0 of 744 | 49.1007 | 1970 |
 
-"Identical" means the 100 ramp codes and the 24 hop codes are the same sample for sample. The runs saved 40 to 115 s a corner, less than the 5% of the transient that was cut would suggest, because the six runs shared the cores with others.
+"Identical" means the 100 ramp codes and the 24 hop codes are the same sample for sample. The runs saved 40 to 115 s a corner, less than the 5% of the transient that was cut would suggest, because the six runs shared the cores with others. The finer run at trtol=0.5 was not repeated for the 20 µm ties or the shorter lead-in.
 
 ## Memory
 
@@ -93,22 +93,7 @@ The table above was made before the bench centred its staircase from the source-
 
 At ff, 1.98 V, 85 °C with resistors and capacitors high, a copy of the crossing's deck at `tran 5p` gave the same thresholds as at 10 ps (200.2468, 200.2468 and 201.2468 mV, 234 against 134 CPU-s), so the 1.0 mV spread recorded there for the corner crossings is not a time-step effect.
 
-After the preamplifier's overload recovery was made faster, the three cases land on the same staircase level at every corner. At tt both settings give 200.15 mV for all three thresholds (`signoff sim signoff/levcal4.toml memory --corner tt`, 95 CPU-s, against `make convergence CONVERGENCE=memory CORNERS=tt JOBS=1`, 183 CPU-s with make and signoff). The finer run was not repeated at ss_cold and ff_hot.
-
-### Shorter lead-in
-
-The ramp, the hops and the transient now start 14 ns earlier: the inputs hold their first level for 6 ns (three sampling edges) instead of 20 ns, and `tran 100p 262n` replaces `tran 100p 276n`. The operating point already holds the bias, references and ladder at their settled values, and the first threshold is crossed about 12 ns into the ramp. The settings are unchanged. We ran the deck before and after on the same netlist at every corner, with the input switch's 20 µm well ties in both (`signoff sim -j 3 signoff/levcal4.toml converter --corner tt,ss_cold,ff_hot` after; before, the same at tt and `-j 2` at ss_cold and ff_hot on a work tree of the previous commit with the same circuit change, all six runs at once on the eight cores with three other runs beside them):
-
-| Corner | Lead-in (ns) | Ramp codes | Hop codes | Decision errors | Power (mW) | Wall time (s) |
-|---|---|---|---|---|---|---|
-| tt | 20 | 16 present, 0 decreases | 0 wrong of 24 | 0 of 744 | 31.8899 | 2147 |
-| tt | 6 | identical to the 20 ns run | identical | 0 of 744 | 31.8900 | 2032 |
-| ss_cold | 20 | 16 present, 0 decreases | 0 wrong of 24 | 0 of 743 | 21.2144 | 2172 |
-| ss_cold | 6 | identical to the 20 ns run | identical | 0 of 743 | 21.2144 | 2132 |
-| ff_hot | 20 | 16 present, 0 decreases | 0 wrong of 24 | 0 of 744 | 49.1005 | 2047 |
-| ff_hot | 6 | identical to the 20 ns run | identical | 0 of 744 | 49.1007 | 1970 |
-
-"Identical" means the 100 ramp codes and the 24 hop codes are the same sample for sample. The runs saved 40 to 115 s a corner, less than the 5% of the transient that was cut would suggest, because the six runs shared the cores with others.
+After the preamplifier's overload recovery was made faster, the three cases land on the same staircase level at every corner. At tt both settings give 200.15 mV for all three thresholds (`signoff sim signoff/levcal4.toml memory --corner tt`, 95 CPU-s, against `make convergence CONVERGENCE=memory CORNERS=tt JOBS=1`, 183 CPU-s with make and signoff). The finer run was not repeated at ss_cold and ff_hot, nor after the input switch's well ties were widened to 20 µm (the CI run of b1428be then read 0.0010, 0.0009 and 0.0009 mV).
 
 ## Resolve
 
