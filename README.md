@@ -22,7 +22,7 @@ levcal4 is a self-calibrating 4-bit, 500 MS/s flash ADC hard macro on SKY130 for
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` on a fresh clone of commit b1428be (the whole `signoff run signoff/levcal4.toml`, 2026-12-21, SIGNOFF OPEN with 87 tests passed), whose circuits, benches and configuration this version keeps unchanged (later commits touched documents, the plot and the open list only), on the schematic netlists with junction areas and estimated wire loads. No layout is drawn yet, so rows that the specification holds after extraction are met on the schematic only. A range is the spread over comparators, samples or ramps at that corner, and the margin is taken at the worst corner. Every bench whose figure rests on a latch decision runs at a time step shown to converge against a finer run on the same netlist (doc/convergence.md, `make convergence`). The same benches were also run once at the corner crossings that the ranges allow, outside CI (doc/crossings.md, `make crossings`).
+Every figure below comes from the CI run of `.ci/run` on a fresh clone of commit e528508 (the whole `signoff run signoff/levcal4.toml`, 2026-12-21, SIGNOFF OPEN with 87 tests passed), whose circuits, benches and configuration this version keeps unchanged (later commits touched documents, the plot and the open list only), on the schematic netlists with junction areas and estimated wire loads. No layout is drawn yet, so rows that the specification holds after extraction are met on the schematic only. A range is the spread over comparators, samples or ramps at that corner, and the margin is taken at the worst corner. Every bench whose figure rests on a latch decision runs at a time step shown to converge against a finer run on the same netlist (doc/convergence.md, `make convergence`). The same benches were also run once at the corner crossings that the ranges allow, outside CI (doc/crossings.md, `make crossings`).
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst margin |
 |---|---|---|---|---|---|
@@ -49,7 +49,7 @@ The design review's tests are the project's own rows in signoff/levcal4.toml.
 | converter_hops, codes read wrong | 0 | 0 | 0 | 0 | converter |
 | latch_decisions, against the chain output (comparators 1, 8, 12 to 15) | 0 | 0 of 744 | 0 of 743 | 0 of 744 | converter |
 | latch_memory (mV), comparator 12 after a run of 0s, a run of 1s and one decision of 1 | ≤ 0.625 | 0.0010 | 0.0009 | 0.0009 | memory |
-| calibration_1010 (steps), nominal comparator, 1010 line during calibration | ≤ 1 | 0.50 | 0.46 | 0.47 | calibrate_1010 |
+| calibration_1010 (steps), nominal comparator, 1010 line during calibration | ≤ 1 | 0.48 | 0.46 | 0.48 | calibrate_1010 |
 | calibration_pam4 (steps), nominal comparator, PAM4 line during calibration | ≤ 1 | 0.48 | | | calibrate_pam4 |
 | input_bandwidth (GHz), comparators 1 and 15, INP at 1.05, 1.25, 1.45 V | ≥ 2 | 6.13 to 10.5 | 2.63 to 10.3 | 8.53 to 10.9 | input_ac |
 | input_delay_spread (ps), mean INP and INN path delay at each comparator's crossing | ≤ 5 | **14.3** | **21.5** | **12.9** | input_ac, open |
@@ -72,31 +72,31 @@ The calibrate bench calibrates comparator 1 of three mismatch samples a corner t
 | ss_cold | 12, 11, 17 | -0.29, -0.58, -1.01 | 0.12, 0.27, 0.40 |
 | ff_hot | 12, 11, 16 | +0.11, -0.37, -1.15 | 0.04, 0.14, 0.43 |
 
-The two live-line benches calibrate the nominal comparator while the line carries a ±400 mV 1010 pattern in step with CLK (logic clocked from CLKDIV) or random PAM4 symbols. With an idle line the same comparator ends at code 16 at every corner (+1.17, +1.08 and +1.26 mV). The 1010 line ends it at code 15 at tt and ff_hot (-1.23 and -1.24 mV) and at code 16 at ss_cold (+1.08 mV), and the PAM4 line at code 16 at tt (+1.17 mV), each within about half a step. The input switch's n-well is held on VDD through a 20 µm PMOS while CAL is high; with the 4 µm tie of the previous version each line edge moved the well and the held gate (22 to 25 mV on gate A at ss_cold), and the 1010 line ended at code 17 there, 1.47 steps off (doc/failures/calibrate.md).
+The two live-line benches calibrate the nominal comparator while the line carries a ±400 mV 1010 pattern in step with CLK (logic clocked from CLKDIV) or random PAM4 symbols. With an idle line the same comparator ends at code 16 at every corner (+1.17, +1.08 and +1.26 mV). The 1010 line also ends it at code 16 at every corner (+1.17, +1.08 and +1.26 mV), and the PAM4 line at tt (+1.17 mV). The input switch's n-well is held on VDD through a 20 µm PMOS while CAL is high; with the 4 µm tie of the previous version each line edge moved the well and the held gate (22 to 25 mV on gate A at ss_cold), and the 1010 line ended at code 17 there, 1.47 steps off (doc/failures/calibrate.md). The live-line cases run at a largest step of 100 ps, where their codes and residuals agree with a 20 ps run; at the idle case's 200 ps the 1010 line ended one code low at tt and ff_hot (doc/convergence.md).
 
 Two circuit faults are planted by the sign-off run (doc/failures/faults.md): the trim DAC's eight- and sixteen-unit sources with swapped drains, caught by trim_map_target, and a DDA degeneration resistor a tenth of its length, caught by dda_linear_range. Both were caught in the CI run.
 
 ### Run time
 
-The CI run took 31.4 minutes on eight cores and 8,069 CPU-seconds in all (7,969 user and 99 system, of `.ci/run`, measured with `/usr/bin/time`), with nothing else running on the machine. The table gives each bench's wall time a run in that CI run, from the times of its run folder's files. signoff ran up to eight single-threaded runs at once on eight cores, and the trim bench runs two ngspice workers of its own, so the wall time of a single-threaded run is an upper bound on its CPU, and trim's CPU can be up to twice its wall time. The calibrate benches print their own CPU.
+The CI run took 30.2 minutes on eight cores and 8,061 CPU-seconds in all (7,952 user and 109 system, of `.ci/run`, measured with `/usr/bin/time`), with nothing else running on the machine. The table gives each bench's wall time a run in that CI run, from the times of its run folder's files. signoff ran up to eight single-threaded runs at once on eight cores, and the trim bench runs two ngspice workers of its own, so the wall time of a single-threaded run is an upper bound on its CPU, and trim's CPU can be up to twice its wall time. The calibrate benches print their own CPU.
 
 | Bench | Runs | Time a run (s) | Sum (s) |
 |---|---|---|---|
-| converter (ramp, code hops, latch decisions, power) | 3 | 1540 to 1633 | 4758 |
-| calibrate (idle line, three samples) | 9 | 103 to 122 CPU | 1026 CPU |
-| calibrate_1010 | 3 | 230 to 254 CPU | 728 CPU |
-| calibrate_pam4 | 1 | 120 CPU | 120 CPU |
-| trim (40 seeds, two workers) | 3 | 162 to 197 | 544 |
-| memory | 3 | 95 to 113 | 314 |
-| clock_tree | 3 | 38 to 41 | 120 |
-| cal_settle | 3 | 27 to 28 | 82 |
-| input_ac | 3 | 8 to 28 | 51 |
-| resolve | 3 | 14 | 42 |
-| trim_map | 1 | 31 | 31 |
-| dda_range, startup, trim_ref_ac, chain_ac, trim_ref_op | 15 | 0 to 8 | 57 |
-| planted faults (trim_map once, dda_range three times) | 2 | 10 and 37 | 47 wall |
+| converter (ramp, code hops, latch decisions, power) | 3 | 1464 to 1575 | 4544 |
+| calibrate (idle line, three samples) | 9 | 88 to 113 CPU | 908 CPU |
+| calibrate_1010 | 3 | 263 to 296 CPU | 843 CPU |
+| calibrate_pam4 | 1 | 136 CPU | 136 CPU |
+| trim (40 seeds, two workers) | 3 | 159 to 179 | 513 |
+| memory | 3 | 111 to 127 | 360 |
+| clock_tree | 3 | 46 to 57 | 154 |
+| cal_settle | 3 | 34 to 42 | 112 |
+| input_ac | 3 | 11 to 23 | 48 |
+| trim_map | 1 | 39 | 39 |
+| resolve | 3 | 11 to 13 | 37 |
+| dda_range, startup, trim_ref_ac, chain_ac, trim_ref_op | 15 | 0 to 7 | 57 |
+| planted faults (trim_map once, dda_range three times) | 2 | 8 and 40 | 48 wall |
 
-The runs that exist take 8,069 CPU-seconds of the 12,600 s budget of the whole sign-off, which leaves 4,531 s for the model (up to 900 s), the agreement run (up to 1,200 s), the logic bench, the flow, the layout's checks, the extracted netlist in the comparator's benches and their faults. The converter's three runs are 59% of the run and the four calibrate benches 23%. The previous CI run of 471c43f read 10,810 CPU-seconds with a finer converter run and two calibrate decks beside it at low priority; its converter runs took 2109 to 2263 s, against 1540 to 1633 s here for a transient 5% shorter (the 20 ns before the ramp is now 6 ns, doc/convergence.md), so we take most of the difference to be the load that the other runs put on the shared cores; that share was not measured on its own. We measured where the converter deck's time goes (doc/convergence.md): KLU cut it by 2.7 times at equal waveforms, trtol=1 is the cheapest setting that gets the latch decisions right (a 10 ps largest step costs 1.37 times as much), and the code hops ride on the ramp's transient.
+The runs that exist take 8,061 CPU-seconds of the 12,600 s budget of the whole sign-off, which leaves 4,539 s for the model (up to 900 s), the agreement run (up to 1,200 s), the logic bench, the flow, the layout's checks, the extracted netlist in the comparator's benches and their faults. The converter's three runs are 56% of the run and the four calibrate benches 23%. The CI run of 471c43f read 10,810 CPU-seconds with a finer converter run and two calibrate decks beside it at low priority; its converter runs took 2109 to 2263 s, against 1464 to 1575 s here for a transient 5% shorter (the 20 ns before the ramp is now 6 ns, doc/convergence.md), so we take most of the difference to be the load that the other runs put on the shared cores; that share was not measured on its own. We measured where the converter deck's time goes (doc/convergence.md): KLU cut it by 2.7 times at equal waveforms, trtol=1 is the cheapest setting that gets the latch decisions right (a 10 ps largest step costs 1.37 times as much), and the code hops ride on the ramp's transient.
 
 What is not met or not built yet is listed in `signoff/pending`, which CI prints. The run ended SIGNOFF OPEN: every row of the tables above is met except input_delay_spread, which stands in the open list with the rows of parts not built yet.
 

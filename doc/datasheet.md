@@ -52,4 +52,4 @@ The comparators do not see the input at the same instant. The mean of a comparat
 
 ![Converter transfer on the full-scale ramp](converter_ramp.png)
 
-The plot is written by `doc/plots.py` from the waveforms of the converter bench at tt in the CI run of commit b1428be (`signoff run signoff/levcal4.toml`, 2026-12-21, schematic netlists, every trim code at 16).
+The plot is written by `doc/plots.py` from the waveforms of the converter bench at tt in the CI run of commit e528508 (`signoff run signoff/levcal4.toml`, 2026-12-21, schematic netlists, every trim code at 16).
