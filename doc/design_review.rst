@@ -169,8 +169,7 @@ brought to the plan. A test marked *pending* is listed in
        reference gates are wired to those taps.
      - Rows ``calibration_1010`` (a ±400 mV 1010 pattern in step with CLK
        during the whole calibration, logic clocked from CLKDIV, every
-       corner) and ``calibration_pam4``
-       (seeded random PAM4 symbols, tt).
+       corner) and ``calibration_pam4`` (seeded random PAM4 symbols, tt).
    * - 18
      - An input PMOS whose n-well is tied to INP couples the live line onto
        the held gate through its gate-side junction, about 0.4 of every edge,

@@ -8,9 +8,25 @@ The finer decks are made from the benches by the `FINER_` expressions in the Mak
 make convergence CONVERGENCE="converter memory" CORNERS=tt,ss_cold JOBS=2
 ```
 
-Two later changes touched the netlists of these records: the calibration switch moved to the signal gates, and the preamplifier got narrow loads and a shorter second-stage pair. Since the preamplifier change the converter (tt) and memory (tt) records were repeated, the live-line calibrate and gate settling records were made with the new switch but the first preamplifier, and the resolve, clock tree and idle calibrate records come from the first cut. Those three were not repeated after either change.
+Later changes touched the netlists of these records: the calibration switch moved to the signal gates, the preamplifier got narrow loads and a shorter second-stage pair, and the input switch's well ties were widened to 20 µm. Every latch-deciding bench was run again at both settings at tt, ss_cold and ff_hot on the netlist of the CI run of e528508, the last of these changes ("On the netlist of e528508" below and under the converter, idle calibrate and live-line calibrate). The older tables stay as the record of the earlier netlists.
 
 The sign-off settings were run with `signoff sim signoff/levcal4.toml BENCH --corner CORNER`. CPU is the user and system time of the ngspice process, read every 5 s while it ran, with four of these runs and up to four others sharing the eight cores, so it is a few percent high against an idle machine.
+
+## On the netlist of e528508
+
+After the input switch's well ties were widened to 20 µm, the finer runs of the short latch-deciding benches were repeated at every corner on the netlist of the CI run of e528508 (`make convergence CONVERGENCE=memory CORNERS=tt,ss_cold,ff_hot JOBS=3` and `make convergence CONVERGENCE="resolve clock_tree cal_settle" CORNERS=tt,ss_cold,ff_hot JOBS=2`, with the converter's finer runs beside them). The sign-off figures are those of that CI run.
+
+| Bench | Figure | Corner | Sign-off settings | Finer settings |
+|---|---|---|---|---|
+| resolve (5 / 2.5 ps) | decision time (ns) | tt, ss_cold, ff_hot | 0.34190, 0.49683, 0.27037 | 0.34179, 0.49675, 0.27007 |
+| clock_tree (5 / 2.5 ps) | latch clock skew (ps) | tt, ss_cold, ff_hot | 0.896, 0.902, 0.954 | 0.912, 0.892, 0.947 |
+| clock_tree | THERM hold window (ps) | tt, ss_cold, ff_hot | 343.05, 533.99, 263.25 | 343.07, 533.95, 263.17 |
+| cal_settle (20 / 10 ps) | gate settling after CAL rises (ns) | tt, ss_cold, ff_hot | 0.8606, 1.4813, 0.6270 | 0.8606, 1.4814, 0.6272 |
+| cal_settle | gate settling after CAL falls (ns) | tt, ss_cold, ff_hot | 1.5850, 1.2229, 1.6045 | 1.5851, 1.2234, 1.6045 |
+| memory (10 / 5 ps) | threshold after one opposite decision (mV) | tt, ss_cold, ff_hot | 200.1505, 200.1951, 200.1084 | 200.1505, 200.1951, 200.1084 |
+| memory | spread (mV) | tt, ss_cold, ff_hot | 0.0010, 0.0009, 0.0009 | 0.0010, 0.0009, 0.0009 |
+
+Every figure moves by far less than its margin to the limit.
 
 ## Converter
 
@@ -64,7 +80,22 @@ The ramp, the hops and the transient now start 14 ns earlier: the inputs hold th
 | ff_hot | 20 | 16 present, 0 decreases | 0 wrong of 24 | 0 of 744 | 49.1005 | 2047 |
 | ff_hot | 6 | identical to the 20 ns run | identical | 0 of 744 | 49.1007 | 1970 |
 
-"Identical" means the 100 ramp codes and the 24 hop codes are the same sample for sample. The runs saved 40 to 115 s a corner, less than the 5% of the transient that was cut would suggest, because the six runs shared the cores with others. The finer run at trtol=0.5 was not repeated for the 20 µm ties or the shorter lead-in.
+"Identical" means the 100 ramp codes and the 24 hop codes are the same sample for sample. The runs saved 40 to 115 s a corner, less than the 5% of the transient that was cut would suggest, because the six runs shared the cores with others. The finer run at trtol=0.5 was then repeated on the deck with the shorter lead-in (below).
+
+### On the netlist of e528508
+
+`make convergence CONVERGENCE=converter CORNERS=tt,ss_cold,ff_hot JOBS=3` ran trtol=0.5 on the netlist and deck of the CI run of e528508, beside the other finer runs of this section. The make target ends in an error because `signoff sim` judges the tt-only power row at every corner it runs (49.1 mW at ff_hot); the figures are what the runs printed.
+
+| Corner | Settings | Ramp and hop codes | Decision errors | Power (mW) | Chain gain, comparators 1, 8 and 12 to 15 | Wall time (s) |
+|---|---|---|---|---|---|---|
+| tt | trtol=1 (CI run) | 16 present, 0 decreases, 0 hop errors | 0 of 744 | 31.890 | 33.6 to 34.1 | 1464 to 1575 (the three corners) |
+| tt | trtol=0.5 | identical | 0 of 744 | 31.887 | 33.5 to 34.0 | 2355 |
+| ss_cold | trtol=1 (CI run) | 16 present, 0 decreases, 0 hop errors | 0 of 743 | 21.214 | 39.2 to 40.4 | |
+| ss_cold | trtol=0.5 | identical | 0 of 743 | 21.215 | 38.9 to 40.4 | 2369 |
+| ff_hot | trtol=1 (CI run) | 16 present, 0 decreases, 0 hop errors | 0 of 744 | 49.101 | 28.0 to 28.4 | |
+| ff_hot | trtol=0.5 | identical | 0 of 744 | 49.095 | 28.0 to 28.4 | 2178 |
+
+"Identical" means the same 100 ramp codes and 24 hop codes, sample for sample. The chain gains that the post script fits agree within 0.3.
 
 ## Memory
 
@@ -93,7 +124,7 @@ The table above was made before the bench centred its staircase from the source-
 
 At ff, 1.98 V, 85 °C with resistors and capacitors high, a copy of the crossing's deck at `tran 5p` gave the same thresholds as at 10 ps (200.2468, 200.2468 and 201.2468 mV, 234 against 134 CPU-s), so the 1.0 mV spread recorded there for the corner crossings is not a time-step effect.
 
-After the preamplifier's overload recovery was made faster, the three cases land on the same staircase level at every corner. At tt both settings give 200.15 mV for all three thresholds (`signoff sim signoff/levcal4.toml memory --corner tt`, 95 CPU-s, against `make convergence CONVERGENCE=memory CORNERS=tt JOBS=1`, 183 CPU-s with make and signoff). The finer run was not repeated at ss_cold and ff_hot, nor after the input switch's well ties were widened to 20 µm (the CI run of b1428be then read 0.0010, 0.0009 and 0.0009 mV).
+After the preamplifier's overload recovery was made faster, the three cases land on the same staircase level at every corner. At tt both settings give 200.15 mV for all three thresholds (`signoff sim signoff/levcal4.toml memory --corner tt`, 95 CPU-s, against `make convergence CONVERGENCE=memory CORNERS=tt JOBS=1`, 183 CPU-s with make and signoff). After the input switch's well ties were widened to 20 µm, both settings were run again at every corner ("On the netlist of e528508").
 
 ## Resolve
 
@@ -157,6 +188,24 @@ The finer run was made by `make convergence CONVERGENCE=calibrate CORNERS=tt JOB
 
 Every code is identical, and the residuals agree within 0.003 mV (0.001 steps), far inside a tenth of the one-step limit. The step from the chain crossings agreed to 0.1 µV. We also ran the deck of sample 1 by hand with the first cut's solver and step (Sparse, `tran 100p`). It gave code 11 and flip points within 0.1 µV of the sign-off run, at 153 CPU-s against 127.
 
+### On the netlist of e528508
+
+The idle case was run again at 20 ps on the netlist of the CI run of e528508, with the same three samples a corner (`make convergence CONVERGENCE=calibrate CORNERS=tt,ss_cold,ff_hot JOBS=5`, beside the converter's finer runs). The 200 ps figures are those of that CI run.
+
+| Corner | Sample | Code, 200 ps / 20 ps | Residual (mV), 200 ps / 20 ps | CPU (s), 200 ps / 20 ps |
+|---|---|---|---|---|
+| tt | 1 | 12 / 12 | +0.0184 / +0.0186 | 105 / 205 |
+| tt | 2 | 11 / 11 | -0.6165 / -0.6158 | 109 / 213 |
+| tt | 3 | 17 / 17 | +0.2654 / +0.2650 | 109 / 206 |
+| ss_cold | 1 | 12 / 12 | -0.2770 / -0.2868 | 105 / 211 |
+| ss_cold | 2 | 11 / 11 | -0.5753 / -0.5753 | 113 / 191 |
+| ss_cold | 3 | 17 / 17 | -1.0122 / -1.0116 | 88 / 219 |
+| ff_hot | 1 | 12 / 12 | +0.1093 / +0.1092 | 92 / 224 |
+| ff_hot | 2 | 11 / 11 | -0.3652 / -0.3657 | 96 / 229 |
+| ff_hot | 3 | 16 / 16 | -1.1533 / -1.1533 | 91 / 227 |
+
+Every code is identical and the residuals agree within 0.01 mV (0.004 steps).
+
 ## Calibrate on a live line
 
 The two live-line cases of the calibrate bench (`--line 1010` and `--line pam4`) run the same deck as the idle case with the line's pattern in the input sources, at the same largest step of 200 ps, and their finer runs take 20 ps (`--finer`, entries calibrate_1010 and calibrate_pam4 of runs/convergence.toml). Both run the nominal comparator.
@@ -177,7 +226,7 @@ A copy of that version with 0 V in place of the 1010 pattern stopped at once in 
 
 ### After the 20 µm well ties
 
-With the input switch's well ties widened to 20 µm, the 1010 line at the sign-off step of 200 ps ended at code 15 at tt and ff_hot, one code below the idle line. The finer run at 20 ps ended at code 16 at every corner, as on the idle line, so the code 15 came from the step: the line's edges and the latch clock fall in the same 200 ps steps, and one vote near the comparator's null went the other way. We ran the same deck at 100 and 50 ps largest steps on work trees of this commit with only that number changed (`signoff sim -j 3 signoff/levcal4.toml calibrate_1010 --corner tt,ss_cold,ff_hot` in each), and the finer run with `make convergence CONVERGENCE=calibrate_1010 CORNERS=tt,ss_cold,ff_hot JOBS=3` and `make convergence CONVERGENCE=calibrate_pam4 CORNERS=tt`. Up to eight runs shared the eight cores, so the CPU figures are high.
+With the input switch's well ties widened to 20 µm, the 1010 line at the sign-off step of 200 ps ended at code 15 at tt and ff_hot, one code below the idle line. The finer run at 20 ps ended at code 16 at every corner, as on the idle line, so the code 15 came from the step: the line's edges and the latch clock fall in the same 200 ps steps, and one vote near the comparator's null went the other way. We ran the same deck at 100 and 50 ps largest steps on work trees of b1428be with only that number changed (`signoff sim -j 3 signoff/levcal4.toml calibrate_1010 --corner tt,ss_cold,ff_hot` in each), and the finer run with `make convergence CONVERGENCE=calibrate_1010 CORNERS=tt,ss_cold,ff_hot JOBS=3` and `make convergence CONVERGENCE=calibrate_pam4 CORNERS=tt`. Up to eight runs shared the eight cores, so the CPU figures are high.
 
 | Bench | Corner | Code at 200 / 100 / 50 / 20 ps | Residual (mV) at 200 / 100 / 50 / 20 ps | CPU (s) at 200 / 100 / 50 / 20 ps |
 |---|---|---|---|---|

@@ -31,7 +31,7 @@ The held-gate R·C comes from the input AC bench with CAL high and the line idle
 | ss_cold | 1310 | 0.125 | 331 | 0.040 |
 | ff_hot | 324 | 0.032 | 243 | 0.027 |
 
-These come from `signoff sim -j 3 signoff/levcal4.toml input_ac cal_settle --corner tt,ss_cold,ff_hot` with the 20 µm well ties (with 4 µm ties the R·C was 0.052, 0.121 and 0.031 ns at tap 1). The same run gives the lowest input bandwidth as 6.13, 2.63 and 8.53 GHz (2.69 GHz at ss_cold with 4 µm ties, whose drain junction now loads the well less than the 20 µm one does), the delay spread as 14.3, 21.5 and 12.9 ps, and the gate settling times as 0.86, 1.48 and 0.63 ns after CAL rises and 1.59, 1.22 and 1.60 ns after it falls. The limit is 0.2 ns at taps 1 and 15 at ss_cold. The gate settling bench (`signoff sim -j 2 signoff/levcal4.toml cal_settle --corner tt,ss_cold,ff_hot`) also prints a settling constant of each held gate after CAL rises, taken between 2.5 mV and 0.25 mV of error. At ss_cold it is longer (0.30 ns at tap 1, 0.20 ns at tap 15), because both wells are still moving then. At tt and ff_hot it is 0.07 to 0.08 ns.
+These come from `signoff sim -j 3 signoff/levcal4.toml input_ac cal_settle --corner tt,ss_cold,ff_hot` with the 20 µm well ties (with 4 µm ties the R·C was 0.052, 0.121 and 0.031 ns at tap 1). The same run gives the lowest input bandwidth as 6.13, 2.63 and 8.53 GHz (2.69 GHz at ss_cold with 4 µm ties; the wider tie hangs more drain junction on the well), the delay spread as 14.3, 21.5 and 12.9 ps, and the gate settling times as 0.86, 1.48 and 0.63 ns after CAL rises and 1.59, 1.22 and 1.60 ns after it falls. The limit is 0.2 ns at taps 1 and 15 at ss_cold. The gate settling bench (`signoff sim -j 2 signoff/levcal4.toml cal_settle --corner tt,ss_cold,ff_hot`) also prints a settling constant of each held gate after CAL rises, taken between 2.5 mV and 0.25 mV of error. With the 4 µm ties it was longer at ss_cold (0.30 ns at tap 1, 0.20 ns at tap 15), because both wells were still moving then, and 0.07 to 0.08 ns at tt and ff_hot; those constants were not read again with the 20 µm ties.
 
 ## Delay spread
 

@@ -103,7 +103,7 @@ The PAM4 row holds at tt only; the other two corners ran because the command nam
 
 The CI run of 8b1813b, the first with the switch on the signal gates and the faster preamplifier together, ended calibrate_1010 at ss_cold at code 17 with +3.57 mV (1.47 steps), against code 16 and +1.08 mV for the same nominal comparator on an idle line (`signoff sim runs/calibrate_nominal.toml calibrate_nominal --corner ss_cold`). At tt the live line left the result at code 16 and at ff_hot moved it to code 15 (-1.24 mV, 0.47 steps). With the first preamplifier the same switch had ended within a microvolt of the idle line at every corner.
 
-We reran that run's deck by hand with the signal gates, the DDA and the chain output saved. While CAL is high every line edge still reaches the held gates. Gate A (on tap 1) jumps by about 22 to 25 mV, overshoots by 4 to 5 mV the other way and decays with a time constant of roughly 0.25 ns, so about 0.2 mV is left at the next sampling edge 1 ns later. Gate B (on tap 15) jumps by 7 to 14 mV and settles faster. The chain output at the sampling edges then alternates with the pattern (between about -290 and +85 mV at code 17, whose threshold in CAL mode lies 2.4 mV above zero), and the latch decides 1 and 0 in turn at codes 16 and 17. Because every vote is taken at the same phase of the pattern, the search reads code 17 as below zero and keeps it. So the coupling left with the well switched is about twice what the plan assumed (0.06 of a line edge on gate A instead of 0.03), and the faster chain now carries its tail to the decision. This row stands open in signoff/pending.
+We reran that run's deck by hand with the signal gates, the DDA and the chain output saved. While CAL is high every line edge still reaches the held gates. Gate A (on tap 1) jumps by about 22 to 25 mV, overshoots by 4 to 5 mV the other way and decays with a time constant of roughly 0.25 ns, so about 0.2 mV is left at the next sampling edge 1 ns later. Gate B (on tap 15) jumps by 7 to 14 mV and settles faster. The chain output at the sampling edges then alternates with the pattern (between about -290 and +85 mV at code 17, whose threshold in CAL mode lies 2.4 mV above zero), and the latch decides 1 and 0 in turn at codes 16 and 17. Because every vote is taken at the same phase of the pattern, the search reads code 17 as below zero and keeps it. So the coupling left with the well switched is about twice what the plan assumed (0.06 of a line edge on gate A instead of 0.03), and the faster chain now carries its tail to the decision. The row stood open in signoff/pending until the change below. These runs were at the bench's 200 ps step, and the 4 µm design was not run at a finer step, so how much of the 1.47 steps the step itself added is not known; the disturbance on gate A was seen in the waveforms of the hand run above.
 
 A copy of that deck with the two well ties to VDD (XWVP and XWVN in the calibration switch) at 20 µm in place of 4 µm ended at code 16 with +1.08 mV (0.46 steps of 2.34 mV), as on an idle line. The weak tie lets each line edge move the input switch's well, which then couples onto the held gate through the gate-side junction. That was the third attempt on this row, after the reference-side switch and the switch on the signal gates with 4 µm ties.
 
