@@ -5,10 +5,24 @@ SIGNOFF ?= signoff
 CONFIG := signoff/levcal4.toml
 BUILD := build
 
+# Python environment
+# Every Python step runs in a virtual environment under build/, because a
+# stock Debian Python refuses pip into the system (PEP 668). Bench commands
+# and post scripts call python3, so signoff runs with the environment first
+# on PATH.
+VENV := $(BUILD)/venv
+VENV_PYTHON := $(VENV)/bin/python3
+PACKAGES := numpy scipy matplotlib pytest klayout==0.30.12
+IN_VENV := PATH="$(abspath $(VENV))/bin:$$PATH"
+
 .PHONY: setup rtl converter plots test check pending convergence crossings clean
 
-setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
+setup: $(VENV)/ready
+
+$(VENV)/ready:
+	$(PYTHON) -m venv $(VENV)
+	$(VENV_PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
+	touch $@
 
 rtl: $(BUILD)/rtl/levcal4_cal.vvp $(BUILD)/rtl/levcal4_cal.json
 
@@ -21,18 +35,18 @@ $(BUILD)/rtl/levcal4_cal.json: rtl/levcal4_cal.sv
 	TMPDIR=/tmp yosys -q -p "read_slang $<; synth -top levcal4_cal; write_json $@"
 
 converter: setup
-	$(SIGNOFF) sim $(CONFIG) converter --corner tt
+	$(IN_VENV) $(SIGNOFF) sim $(CONFIG) converter --corner tt
 
 # The plot reads the waveforms that make converter leaves behind.
 plots: converter
-	$(PYTHON) doc/plots.py --data $(BUILD)/signoff/levcal4.sim.converter/spec/converter/tt/converter.dat \
+	$(VENV_PYTHON) doc/plots.py --data $(BUILD)/signoff/levcal4.sim.converter/spec/converter/tt/converter.dat \
 		--label "transistors, schematic, tt (signoff sim converter)"
 
 test: setup
-	$(PYTHON) -m pytest -q tests
+	$(VENV_PYTHON) -m pytest -q tests
 
 check: test rtl
-	$(SIGNOFF) run $(CONFIG)
+	$(IN_VENV) $(SIGNOFF) run $(CONFIG)
 
 pending:
 	@cat signoff/pending
@@ -59,9 +73,9 @@ build/convergence/%.sp: benches/%.sp Makefile
 	sed -e '$(FINER_$*)' $< > $@
 	@! cmp -s $< $@ || { echo "convergence: no step changed in $<" >&2; rm -f $@; exit 1; }
 
-convergence: $(patsubst %,build/convergence/%.sp,$(filter-out $(COMMAND_CONVERGENCE),$(CONVERGENCE)))
+convergence: setup $(patsubst %,build/convergence/%.sp,$(filter-out $(COMMAND_CONVERGENCE),$(CONVERGENCE)))
 	for bench in $(CONVERGENCE); do \
-		$(SIGNOFF) sim -j $(JOBS) runs/convergence.toml $$bench --corner $(CORNERS) --out $(BUILD)/signoff/convergence.$$bench.$(subst $(comma),_,$(CORNERS)) || exit 1; \
+		$(IN_VENV) $(SIGNOFF) sim -j $(JOBS) runs/convergence.toml $$bench --corner $(CORNERS) --out $(BUILD)/signoff/convergence.$$bench.$(subst $(comma),_,$(CORNERS)) || exit 1; \
 	done
 
 # Corner crossings, outside CI: each block's shortest bench once at the
@@ -73,8 +87,8 @@ CROSSING_CORNERS ?= ff_hot_1v62,ss_cold_rc_low,ff_hot_rc_high
 SAMPLES_calibrate := --samples 2
 CPU_TIME := /usr/bin/time -f "cpu_s = %U user + %S system, every corner together"
 
-crossings:
-	status=0; $(foreach bench,$(CROSSINGS),$(CPU_TIME) $(SIGNOFF) sim -j $(JOBS) $(SAMPLES_$(bench)) runs/crossings.toml $(bench) --corner $(CROSSING_CORNERS) --out $(BUILD)/signoff/cx_$(bench).$(subst $(comma),_,$(CROSSING_CORNERS)) || status=1;) exit $$status
+crossings: setup
+	status=0; $(foreach bench,$(CROSSINGS),$(CPU_TIME) $(IN_VENV) $(SIGNOFF) sim -j $(JOBS) $(SAMPLES_$(bench)) runs/crossings.toml $(bench) --corner $(CROSSING_CORNERS) --out $(BUILD)/signoff/cx_$(bench).$(subst $(comma),_,$(CROSSING_CORNERS)) || status=1;) exit $$status
 
 clean:
 	rm -rf $(BUILD)

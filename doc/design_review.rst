@@ -236,3 +236,16 @@ brought to the plan. A test marked *pending* is listed in
        so the search ends within half a step of zero either side.
      - Row ``calibration`` at every corner, with each sample's residual in
        the README.
+   * - 24
+     - ``make setup`` installed numpy, scipy, matplotlib and pytest with pip
+       into the system Python. A clean clone run with only the standard
+       system directories on PATH and an empty HOME, where python3 is
+       Debian's 3.13, stopped in ``setup`` with "externally-managed-environment"
+       (PEP 668).
+     - major
+     - Every Python step runs in a virtual environment under ``build/venv``,
+       and signoff runs with that environment first on PATH, so bench
+       commands and post scripts find its packages. ``.ci/run`` installs
+       python3-venv where it is missing.
+     - ``.ci/run`` on a clean clone under ``env -i`` with the standard system
+       directories on PATH, an empty HOME and PDK_ROOT, and as usual in CI.
