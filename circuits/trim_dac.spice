@@ -29,18 +29,37 @@ XSN4 OUTN BB4 D4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 * unit current sources
 * One instance a bit. m and mult go together, so the bit carries 2^b units of
 * current and its mismatch draw has the area of 2^b units.
-XU0 D0 NREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=5.4 ad=0.44 as=0.44 pd=3.58 ps=3.58 m=1 mult=1 $ 1.5 uA unit sets the 2.5 mV step, 1.5 um wide to track NREF
-XU1 D1 NREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=5.4 ad=0.44 as=0.44 pd=3.58 ps=3.58 m=2 mult=2 $ two units
-XU2 D2 NREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=5.4 ad=0.44 as=0.44 pd=3.58 ps=3.58 m=4 mult=4 $ four units
-XU3 D3 NREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=5.4 ad=0.44 as=0.44 pd=3.58 ps=3.58 m=8 mult=8 $ eight units
-XU4 D4 NREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=5.4 ad=0.44 as=0.44 pd=3.58 ps=3.58 m=16 mult=16 $ sixteen units
+XU0 D0 NUNIT VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=5.4 ad=0.44 as=0.44 pd=3.58 ps=3.58 m=1 mult=1 $ 1.5 uA unit sets the 2.5 mV step, 1.5 um wide against the narrow-width shift
+XU1 D1 NUNIT VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=5.4 ad=0.44 as=0.44 pd=3.58 ps=3.58 m=2 mult=2 $ two units
+XU2 D2 NUNIT VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=5.4 ad=0.44 as=0.44 pd=3.58 ps=3.58 m=4 mult=4 $ four units
+XU3 D3 NUNIT VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=5.4 ad=0.44 as=0.44 pd=3.58 ps=3.58 m=8 mult=8 $ eight units
+XU4 D4 NUNIT VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=5.4 ad=0.44 as=0.44 pd=3.58 ps=3.58 m=16 mult=16 $ sixteen units
 
 * centring unit
 * With CAL high one unit is pulled from OUTN, which lowers the threshold by half
 * a step, so the search ends within half a step of zero in normal operation.
-* With CAL low the unit runs into VDD to keep NREF's load and its drain steady.
+* With CAL low the unit runs into VDD to keep NUNIT's load and its drain steady.
 XSC OUTN CAL DCENTRE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched to the bit switches
 XSV VDD CALB DCENTRE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, leaves the unit in saturation
-XUC DCENTRE NREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=5.4 ad=0.44 as=0.44 pd=3.58 ps=3.58 m=1 mult=1 $ one unit, half a step
+XUC DCENTRE NUNIT VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=5.4 ad=0.44 as=0.44 pd=3.58 ps=3.58 m=1 mult=1 $ one unit, half a step
+
+* unit bias
+* The gain ahead of the DAC rises by about a fifth from 1.62 to 1.98 V with the
+* constant-gm tails, while NREF stays put. XRF and XRS lift the diode's source by
+* a fixed share of VDD, so the unit current rises with the supply by about as
+* much. The lift is a resistor ratio, so it also halves the unit's dependence on
+* the resistor corner.
+XBN PGATE NREF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 4 uA from NREF, 3/4 keeps the step balanced between ss cold and ff hot
+XBP1 PGATE PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low Vsg keeps XBN saturated at ss, 1.62 V, long for matching
+XBP2 NUNIT PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XBP1
+XBD0 NUNIT NUNIT SHIFT VSS sky130_fd_pr__nfet_01v8 w=1.5 l=5.4 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ unit diode, six units with the lift give 1.5 uA a unit
+XBD1 NUNIT NUNIT SHIFT VSS sky130_fd_pr__nfet_01v8 w=1.5 l=5.4 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ unit diode
+XBD2 NUNIT NUNIT SHIFT VSS sky130_fd_pr__nfet_01v8 w=1.5 l=5.4 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ unit diode
+XBD3 NUNIT NUNIT SHIFT VSS sky130_fd_pr__nfet_01v8 w=1.5 l=5.4 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ unit diode
+XBD4 NUNIT NUNIT SHIFT VSS sky130_fd_pr__nfet_01v8 w=1.5 l=5.4 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ unit diode
+XBD5 NUNIT NUNIT SHIFT VSS sky130_fd_pr__nfet_01v8 w=1.5 l=5.4 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ unit diode
+XRS SHIFT VSS VSS sky130_fd_pr__res_high_po w=1 l=18 $ about 6 kOhm, lifts SHIFT about 60 mV
+XRF FEED SHIFT VSS sky130_fd_pr__res_high_po w=1 l=420 $ about 140 kOhm, 18/420 of the supply swing reaches SHIFT
+XBF VDD VDD FEED VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes about 1 V off VDD, so a 60 mV lift still follows the whole supply swing
 
 .ends trim_dac

@@ -8,7 +8,8 @@ the design now carries and the test or run that covers it. Findings 11 to 15
 come from a second reading of the plan. Findings 16 to 23 come from a
 reading of the first cut's netlists, waveforms and run times, with a few of
 its runs repeated at finer time steps, and of the change that the first cut
-brought to the plan. A test marked *pending* is listed in
+brought to the plan. Finding 25 comes from the runs at the corner crossings
+that the specification's ranges allow. A test marked *pending* is listed in
 ``signoff/pending`` and does not run yet.
 
 .. list-table::
@@ -249,3 +250,17 @@ brought to the plan. A test marked *pending* is listed in
        python3-venv where it is missing.
      - ``.ci/run`` on a clean clone under ``env -i`` with the standard system
        directories on PATH, an empty HOME and PDK_ROOT, and as usual in CI.
+   * - 25
+     - The trim DAC's units mirrored NREF, which does not follow the supply,
+       while the gain in front of the DAC rises by about a fifth from 1.62 to
+       1.98 V with the constant-gm tails. The step read 3.05 to 3.08 mV at
+       ff, 1.62 V, 85 °C, res low, over the 3 mV ceiling, and 1.90 to
+       1.93 mV at ss, 1.98 V, -40 °C, under the 2 mV floor.
+     - major
+     - The units mirror a local diode whose source is lifted by a resistor
+       ratio of the supply, so their current rises with the supply about as
+       the gain does and depends less on the resistor corner. The step spans
+       2.38 to 2.69 mV over the sign-off corners and the three crossings.
+     - Rows ``trim_step`` and ``trim_range`` at every corner, and the trim
+       bench at the three crossings and at ss_cold with 1.98 V (the corner
+       crossings record).

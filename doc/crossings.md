@@ -21,7 +21,7 @@ make crossings CROSSINGS="resolve memory clock_tree converter" CROSSING_CORNERS=
 
 The first line runs the benches of every block at the three crossings of supply and passives, one bench after the other, each into build/signoff/cx_BENCH.CORNERS. `make crossings` prints the CPU time of each bench over its corners (user and system time of `signoff sim` and its ngspice runs). A missed row does not stop the benches after it, but the target then fails. signoff sim takes at least two mismatch samples, so the calibrate bench runs two samples a corner where one would do.
 
-The crossings were run twice, and input_ac, cal_settle and calibrate_1010 once more after a later change (below). The first pass ran on the first cut (calibration switch on the reference side, the first preamplifier) and found two misses and one stop, described under "Misses and mends" below. The table gives the second pass, on the design as it now stands (switch on the signal gates, preamplifier with narrow loads), for every bench that the two changes can move. The bias, the trim reference and the clock tree did not change, so their figures come from the first pass. Each line names its command. Several of these ran at low priority beside the CI run, so their CPU is an upper bound.
+The crossings were run twice, input_ac, cal_settle and calibrate_1010 once more after a later change (below), and trim, trim_ref_ac, trim_ref_op and startup once more after the trim DAC got its own unit bias (see "trim_step at ff_hot_1v62, mended"). The first pass ran on the first cut (calibration switch on the reference side, the first preamplifier) and found two misses and one stop, described under "Misses and mends" below. The table gives the second pass, on the design as it now stands (switch on the signal gates, preamplifier with narrow loads), for every bench that the two changes can move. The bias, the trim reference and the clock tree did not change, so their figures come from the first pass. Each line names its command. Several of these ran at low priority beside the CI run, so their CPU is an upper bound.
 
 | Bench | Corners | Command |
 |---|---|---|
@@ -31,7 +31,9 @@ The crossings were run twice, and input_ac, cal_settle and calibrate_1010 once m
 | chain_ac, resolve, memory | the three crossings | `make crossings CROSSINGS="chain_ac resolve memory" JOBS=3` |
 | dda_range | the three crossings | `make crossings CROSSINGS=dda_range JOBS=3` |
 | resolve, memory | sf, fs | `make crossings CROSSINGS="resolve memory" CROSSING_CORNERS=sf,fs JOBS=2` |
-| trim | the three crossings | `make crossings CROSSINGS=trim CROSSING_CORNERS=ff_hot_1v62 JOBS=1`, and the same with `CROSSING_CORNERS=ss_cold_rc_low,ff_hot_rc_high` |
+| trim | the three crossings | `make crossings CROSSINGS=trim CROSSING_CORNERS=ff_hot_1v62 JOBS=1`, and the same with `CROSSING_CORNERS=ss_cold_rc_low,ff_hot_rc_high` (second pass) |
+| trim (unit bias) | the three crossings | `signoff sim -j 1 runs/crossings.toml trim --corner ff_hot_1v62 --out build/signoff/trimfix_cx1`, and the same with ss_cold_rc_low (trimfix_cx2) and ff_hot_rc_high (trimfix_cx3) |
+| trim_ref_ac, trim_ref_op, startup (unit bias) | the three crossings and the sign-off corners | `signoff sim -j 1 runs/crossings.toml BENCH --corner tt,ss_cold,ff_hot,ff_hot_1v62,ss_cold_rc_low,ff_hot_rc_high --out build/signoff/trimfix_after_BENCH`, one bench at a time |
 | calibrate | the three crossings, two samples | `make crossings CROSSINGS=calibrate JOBS=3` |
 | converter | sf, fs, ff_hot_1v62 | `make crossings CROSSINGS=converter CROSSING_CORNERS=sf,fs,ff_hot_1v62 JOBS=3` |
 | input_ac, cal_settle (third pass) | the three crossings | `make crossings CROSSINGS="input_ac cal_settle" JOBS=3` |
@@ -46,7 +48,7 @@ CPU is the sum over the corners of the run.
 | input path | input_ac | input_bandwidth ≥ 2 GHz | 8.07 | 3.32 | 8.41 | | | met | 43 |
 | | | input_delay_spread ≤ 5 ps | 13.3 | 18.5 | 12.9 | | | missed, as at every sign-off corner | |
 | bias | startup | bias_startup ≤ 2000 ns | 242.5 | 812.5 | 222.5 | | | met | 21 |
-| trim reference | trim_ref_ac | trim_reference_stability ≥ 60° | 88.1 | 87.6 | 87.4 | | | met | 24 |
+| trim reference | trim_ref_ac | trim_reference_stability ≥ 60° | 83.6 | 82.3 | 81.9 | | | met | 28 (six corners) |
 | trim reference | trim_ref_op | trim_ref_saturation ≥ 50 mV | 106.8 | 92.6 | 149.5 | | | met | 4 |
 | DDA | dda_range | dda_linear_range ≥ 0.8 | 0.814 to 0.835 | 0.826 to 0.838 | 0.821 to 0.836 | | | met | 26 |
 | preamplifiers | chain_ac | chain_gain ≥ 26 dB | 26.88 | 29.68 | 31.63 | | | met, 0.88 dB to spare | 6 |
@@ -54,8 +56,8 @@ CPU is the sum over the corners of the run.
 | | | chain_peaking ≤ 1 dB | 0 | 0 | 0 | | | met | |
 | latch | resolve | resolve_time ≤ 0.9 ns (stretch 0.55) | 0.350 | 0.497 | 0.270 | 0.352 | 0.340 | met, stretch met | 37 and 25 |
 | latch | memory | latch_memory ≤ 0.625 mV | 0.0005 | 0.10 | 0.0008 | 0.0006 | 0.10 | met | 363 and 216 |
-| trim DAC | trim | trim_step 2 to 3 mV | 3.05 to 3.08 | 2.57 to 2.62 | 2.20 to 2.21 | | | missed at ff_hot_1v62 | 290 and 524 |
-| | | trim_range ≥ 4 sigma | 6.23 to 7.39 | 6.03 to 7.29 | 4.84 to 5.62 | | | met | |
+| trim DAC | trim | trim_step 2 to 3 mV | 2.63 to 2.69 | 2.48 to 2.57 | 2.38 to 2.42 | | | met | 129, 154 and 151 |
+| | | trim_range ≥ 4 sigma | 5.07 to 5.57 | 5.57 to 5.69 | 5.05 to 5.28 | | | met | |
 | calibration switch | cal_settle | gate_settle_cal ≤ 80 ns | 0.716 at 10 ps | 1.480 | 0.642 | | | met, see below | 111 |
 | | | gate_settle_done ≤ 80 ns | 1.088 at 10 ps | 1.222 | 1.604 | | | met, see below | |
 | clock tree | clock_tree | latch_clock_skew ≤ 5 ps | 0.924 | 0.902 | 0.954 | 0.911 | 0.905 | met | 191 and 139 |
@@ -81,11 +83,11 @@ The encoder has no testbench of its own that decodes. The clock tree bench insta
 
 On the first pass comparator 12's threshold right after one decision on a level 22 mV above it came out 1.0 mV higher than after a run of 0s (201.25 against 200.25 mV), against the 0.625 mV limit. A copy of the deck at half the time step gave the same thresholds. The DDA output at the latch edge was the same in both cases, while the third preamplifier's output was still about 40 mV low after the large swing, so the preamplifier chain had not recovered from overload when the latch fired. The preamplifier's narrow loads and shorter second-stage pair (the preamplifier failure notes) mend it, and the second pass reads 0.0008 mV there.
 
-### trim_step at ff_hot_1v62, open
+### trim_step at ff_hot_1v62, mended
 
-The trim step comes out 3.05 to 3.08 mV for comparators 1, 8 and 15, against the 3 mV ceiling (3.20 to 3.23 mV on the first pass), while the range holds 6.2 sigma and more. At ff_hot, at the same process and temperature with 1.98 V, it is 2.63 to 2.66 mV. The DAC unit current is the same at both (1.64 against 1.66 µA in trim_ref_op), so the step rises because the gain in front of the DAC falls. The preamplifier tail current drops from 166 to 147 µA with the supply, as the bias failure notes describe for NBIAS, and the chain gain falls from 29.0 to 26.9 dB.
+On the second pass the trim step came out 3.05 to 3.08 mV for comparators 1, 8 and 15, against the 3 mV ceiling (3.20 to 3.23 mV on the first pass). At ff_hot, with the same process and temperature at 1.98 V, it was 2.63 to 2.66 mV. The DAC unit current was the same at both (1.64 against 1.66 µA in trim_ref_op), so the step rose because the gain in front of the DAC fell with the supply. The preamplifier tail current drops from 166 to 147 µA with the supply, as the bias failure notes describe for NBIAS, and the chain gain falls from 29.0 to 26.9 dB.
 
-This is not mended and stands in signoff/pending. The step now spans 2.20 mV (ff_hot_rc_high) to 3.08 mV over the corners and crossings, a ratio of 1.40 inside the row's 1.5, so a smaller unit would only trade this miss for margins of 0.1 mV or less at both ends. A lasting fix makes the unit current follow gm1 over the supply (for instance a unit mirrored from the preamplifier bias rather than from NREF), and it must then hold trim_step, trim_range, trim_map and calibration at every corner again.
+The supply moves that gain by about a fifth at every process corner, so the same cause pushed the step low at the other end of the supply. With the old DAC, ss at 1.98 V and -40 °C (res high) gave 1.90 to 1.93 mV in the trim bench, run by hand on the old netlist under the same header and init. The trim DAC now biases its units from a gate of its own, which follows the supply through a resistor ratio (the trim DAC failure notes give the circuit). The step spans 2.38 to 2.69 mV over the sign-off corners and the three crossings, and ss_cold at 1.98 V gives 2.38 to 2.43 mV (`signoff sim -j 1 signoff/levcal4.toml trim --corner ss_cold --at vdd=1.98 --out build/signoff/trimfix_ss_cold_1v98`).
 
 ### input_delay_spread, open
 
@@ -102,6 +104,8 @@ Three benches assumed a nominal termination. Each drove the pins from 50 Ω sour
 All three mends keep their rows met at tt, ss_cold and ff_hot (`signoff sim -j 3 signoff/levcal4.toml dda_range --corner tt,ss_cold,ff_hot --out build/signoff/cx_dda_range.signoff`, `signoff sim -j 1 signoff/levcal4.toml memory --corner tt,ss_cold,ff_hot --out build/signoff/cx_memory.signoff`, `signoff sim -j 1 signoff/levcal4.toml trim --corner tt,ss_cold,ff_hot --out build/signoff/cx_trim.signoff`).
 
 ## Not run
+
+After the trim DAC's unit bias change, trim, trim_ref_ac, trim_ref_op and startup ran again at the crossings. trim_ref_op and startup do not contain the DAC and gave the same figures as before. startup still loads NREF with 480 copies of the old unit, which is far more gate than the fifteen XBN devices that the DAC now puts there. calibrate, calibrate_1010 and the converter were not run again at the crossings, so their rows above are from the DAC before that change.
 
 The reference ladder has no bench of its own, and its taps are read inside dda_range, trim and calibrate. The converter was not run at ss_cold_rc_low and ff_hot_rc_high, for the encoder reason above, and the whole macro's other blocks are covered there by their own benches.
 

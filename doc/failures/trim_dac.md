@@ -44,4 +44,33 @@ The ramp now spans ±96 mV around each code's nominal crossing. At the sign-off 
 
 ## Step above 3 mV at ff, 1.62 V, 85 °C, res low
 
-The same make command gave 3.204 to 3.234 mV of step at this crossing, against the 3 mV ceiling. The DAC unit current matches ff_hot, and the gain in front of the DAC is lower at the low supply (see the corner crossings record). Not mended yet.
+The same make command gave 3.204 to 3.234 mV of step at this crossing, against the 3 mV ceiling, and 3.05 to 3.08 mV after the preamplifier change. The unit current was the same as at ff_hot (1.64 against 1.66 µA in trim_ref_op), so the step rose because the gain in front of the DAC fell with the supply. The constant-gm tails drop from 166 to 147 µA there (see the bias failure notes).
+
+That crossing was the visible end of a wider spread. The gain in front of the DAC rises by about a fifth from 1.62 to 1.98 V at every process corner, while NREF does not move with the supply. With the old DAC the trim bench, run by hand on the old netlist under the ss_cold header and init at 1.98 V, gave 1.90 to 1.93 mV, under the 2 mV floor. A scratch estimate of the step from operating points alone (comparator 8 without mismatch, the move of P1P-P1N from code 15 to code 17 over the gain from a 1 mV input), which came within 0.03 mV of the trim bench at the six corners below, also put ff, 1.98 V, -40 °C, res high at 1.97 mV and ss, 1.62 V, 85 °C, res low at 3.06 mV. No unit size fits all of these into 2 to 3 mV. A unit mirrored from NBIAS would be worse, because a constant-gm tail moves with mobility and with the square of the resistor while the gain hardly does. Against the NREF unit the tail current is 0.70 times its typical ratio at ss_cold and 1.38 times at ff_hot (trim_ref_op).
+
+The units now mirror a local gate, NUNIT, instead of NREF. XBN copies about 4 µA from NREF, and the PMOS mirror XBP1/XBP2 feeds it into a diode of six units (XBD0 to XBD5). The source of that diode, SHIFT, sits on XRS (about 6 kΩ), and XRF feeds SHIFT from VDD through the diode XBF. SHIFT then sits about 60 mV above ground, and 18/420 of any supply change reaches it. The units see this lift on top of the diode's gate voltage, so their current rises by about 15% from 1.62 to 1.98 V. The lift is a resistor ratio and does not move with the resistor corner, which also takes out about half of the unit's dependence on that corner. In the scratch estimate the unit carries 1.40 to 1.65 µA over the six corners, against 1.30 to 1.73 µA for the NREF unit in trim_ref_op.
+
+XBN is 3/4 because longer copies raise the step at ss cold against ff hot, and 3/4 leaves the two balanced. The PMOS mirror is 16/2 so that XBN keeps about 190 mV of saturation margin at ss, 1.62 V. The DAC's ports are unchanged. NREF now carries one 3/4 gate a comparator instead of 33 units, and each comparator draws about 13 µA more (about 0.35 mW for the converter at typical). The same scratch estimate puts the two temperature crossings above at 2.50 and 2.69 mV, and the step at 2.41 to 2.69 mV over nineteen combinations of corner, supply and temperature.
+
+The trim bench gave the following, with `signoff sim -j 1 signoff/levcal4.toml trim --corner CORNER --out build/signoff/trimfix_CORNER` at the sign-off corners, `signoff sim -j 1 runs/crossings.toml trim --corner CORNER --out build/signoff/trimfix_cxN` at the crossings (N = 1, 2, 3 in the order of the table) and `signoff sim -j 1 signoff/levcal4.toml trim --corner ss_cold --at vdd=1.98 --out build/signoff/trimfix_ss_cold_1v98`. The steps before come from the CI run of e528508, from the crossings' second pass and from the run by hand above. CPU is user and system time of the whole run.
+
+| Corner | Step before (mV) | Step (mV) | Range (sigmas) | Offset sigma (mV) | CPU (s) |
+|---|---|---|---|---|---|
+| tt | 2.43 to 2.46 | 2.47 to 2.53 | 5.39 to 5.54 | 7.40 to 7.71 | 138 |
+| ss_cold | 2.33 to 2.36 | 2.46 to 2.53 | 5.79 to 6.06 | 7.36 to 7.76 | 173 |
+| ff_hot | 2.63 to 2.66 | 2.59 to 2.65 | 5.01 to 5.54 | 7.57 to 8.42 | 149 |
+| ff_hot_1v62 | 3.05 to 3.08 | 2.63 to 2.69 | 5.07 to 5.57 | 7.69 to 8.52 | 129 |
+| ss_cold_rc_low | 2.57 to 2.62 | 2.48 to 2.57 | 5.57 to 5.69 | 7.41 to 7.77 | 154 |
+| ff_hot_rc_high | 2.20 to 2.21 | 2.38 to 2.42 | 5.05 to 5.28 | 7.39 to 7.79 | 151 |
+| ss_cold at 1.98 V | 1.90 to 1.93 | 2.38 to 2.43 | 5.61 to 5.89 | 7.18 to 7.61 | 168 |
+
+The calibrate bench (`signoff sim -j 1 signoff/levcal4.toml calibrate --corner CORNER --out build/signoff/trimfix_cal_ss`, and likewise trimfix_cal_tt and trimfix_cal_ff, then at ss_cold once more with `-j 2 --schematic --seed 2 --out build/signoff/trimfix_cal_ss_seed2`) ended 0.14 to 0.51 steps from zero, against one step. Its step is the local one around the final code, from codes c-1 and c+1, and it stays at 2.20 mV or more at ss_cold.
+
+| Corner | Codes | Residual (mV) | Local step (mV) | Residual (steps) |
+|---|---|---|---|---|
+| tt | 13, 13, 16 | +0.58, +1.23, -0.51 | 2.82, 2.41, 2.28 | 0.21, 0.51, 0.22 |
+| ss_cold | 13, 12, 17 | -0.55, -0.90, +0.32 | 2.99, 2.20, 2.27 | 0.18, 0.41, 0.14 |
+| ss_cold, seed 2 | 11, 18, 18 | +0.83, +0.62, +0.91 | 2.64, 2.81, 2.52 | 0.31, 0.22, 0.36 |
+| ff_hot | 12, 13, 16 | -1.20, +1.05, +1.07 | 2.84, 2.59, 2.45 | 0.42, 0.41, 0.44 |
+
+The offset sigma went from 5.96 to 7.88 mV in the CI run to 7.18 to 8.52 mV, and the range in sigmas fell with it, while the half-range stayed near 40 mV. The added devices change the mismatch that every later device draws for a given seed. The trim bench at tt with the units wired back to NREF and the new devices left in place gave 7.41 to 7.70 mV, as the new DAC does, so the change lies in the draws and not in the circuit.
