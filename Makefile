@@ -3,6 +3,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/levcal4.toml
+CONFIGS := $(wildcard signoff/*.toml)
 BUILD := build
 
 # Python environment
@@ -13,9 +14,9 @@ BUILD := build
 VENV := $(BUILD)/venv
 VENV_PYTHON := $(VENV)/bin/python3
 PACKAGES := numpy scipy matplotlib pytest klayout==0.30.12
-IN_VENV := PATH="$(abspath $(VENV))/bin:$$PATH"
+IN_VENV := env PATH="$(abspath $(VENV))/bin:$$PATH"
 
-.PHONY: setup rtl converter plots test check pending convergence crossings clean
+.PHONY: setup rtl gds layout picture converter drawn-converter plots test check pending convergence crossings clean
 
 setup: $(VENV)/ready
 
@@ -34,7 +35,22 @@ $(BUILD)/rtl/levcal4_cal.json: rtl/levcal4_cal.sv
 	mkdir -p $(@D)
 	TMPDIR=/tmp yosys -q -p "read_slang $<; synth -top levcal4_cal; write_json $@"
 
-converter: setup
+# Comparator layout
+LAYOUT_SOURCES := $(wildcard layout/*.py)
+
+gds: $(BUILD)/layout/comparator.gds
+
+$(BUILD)/layout/comparator.gds: $(LAYOUT_SOURCES) | setup
+	$(VENV_PYTHON) layout/comparator.py --out $@
+
+layout: gds
+	$(SIGNOFF) run signoff/comparator.toml --only drc,lvs,pex
+
+# The committed picture of the drawn comparator
+picture: $(BUILD)/layout/comparator.gds
+	$(VENV_PYTHON) layout/picture.py --gds $< --out doc/comparator_layout.png --width 1400
+
+converter: setup gds
 	$(IN_VENV) $(SIGNOFF) sim $(CONFIG) converter --corner tt
 
 # The plot reads the waveforms that make converter leaves behind.
@@ -45,8 +61,10 @@ plots: converter
 test: setup
 	$(VENV_PYTHON) -m pytest -q tests
 
-check: test rtl
-	$(IN_VENV) $(SIGNOFF) run $(CONFIG)
+# Every configuration in signoff/ is run whole; a failed one fails the target
+# after the others have run.
+check: test rtl gds
+	status=0; for config in $(CONFIGS); do $(IN_VENV) $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 pending:
 	@cat signoff/pending
@@ -73,7 +91,7 @@ build/convergence/%.sp: benches/%.sp Makefile
 	sed -e '$(FINER_$*)' $< > $@
 	@! cmp -s $< $@ || { echo "convergence: no step changed in $<" >&2; rm -f $@; exit 1; }
 
-convergence: setup $(patsubst %,build/convergence/%.sp,$(filter-out $(COMMAND_CONVERGENCE),$(CONVERGENCE)))
+convergence: setup gds $(patsubst %,build/convergence/%.sp,$(filter-out $(COMMAND_CONVERGENCE),$(CONVERGENCE)))
 	for bench in $(CONVERGENCE); do \
 		$(IN_VENV) $(SIGNOFF) sim -j $(JOBS) runs/convergence.toml $$bench --corner $(CORNERS) --out $(BUILD)/signoff/convergence.$$bench.$(subst $(comma),_,$(CORNERS)) || exit 1; \
 	done
@@ -87,8 +105,24 @@ CROSSING_CORNERS ?= ff_hot_1v62,ss_cold_rc_low,ff_hot_rc_high
 SAMPLES_calibrate := --samples 2
 CPU_TIME := /usr/bin/time -f "cpu_s = %U user + %S system, every corner together"
 
-crossings: setup
+crossings: setup gds
 	status=0; $(foreach bench,$(CROSSINGS),$(CPU_TIME) $(IN_VENV) $(SIGNOFF) sim -j $(JOBS) $(SAMPLES_$(bench)) runs/crossings.toml $(bench) --corner $(CROSSING_CORNERS) --out $(BUILD)/signoff/cx_$(bench).$(subst $(comma),_,$(CROSSING_CORNERS)) || status=1;) exit $$status
+
+# The converter on fifteen drawn comparators, outside CI: the sign-off deck with
+# an array of the extracted comparator in place of the schematic one.
+DRAWN_CORNERS ?= tt
+
+$(BUILD)/drawn/comparator_array.spice: circuits/comparator_array.spice
+	mkdir -p $(@D)
+	sed -e '/^Xcmp/s/ comparator_estimated$$/ comparator/' $< > $@
+
+$(BUILD)/drawn/converter.sp: benches/converter.sp
+	mkdir -p $(@D)
+	sed -e 's|\$$ROOT/circuits/comparator_array.spice|$$ROOT/$(BUILD)/drawn/comparator_array.spice|' $< > $@
+	@! cmp -s $< $@ || { echo "drawn: the array include was not replaced in $<" >&2; rm -f $@; exit 1; }
+
+drawn-converter: setup gds $(BUILD)/drawn/comparator_array.spice $(BUILD)/drawn/converter.sp
+	$(CPU_TIME) $(IN_VENV) $(SIGNOFF) sim -j $(JOBS) runs/drawn.toml converter_drawn --corner $(DRAWN_CORNERS) --out $(BUILD)/signoff/drawn.$(subst $(comma),_,$(DRAWN_CORNERS))
 
 clean:
 	rm -rf $(BUILD)

@@ -295,7 +295,6 @@ echo "source_ratio = $&ratio"
 DECK = """levcal4 calibration of comparator 1 through d_cosim, then its threshold in normal operation
 .include {header}
 .include {netlist}
-.include {root}/circuits/comparator.spice
 .options klu
 
 Xcmp inp inn t1 t15 cali calb clk trim0 trim1 trim2 trim3 trim4 nref nbias out vdd 0 comparator
@@ -443,7 +442,7 @@ def main():
     deck = folder / "calibrate.sp"
     # ngspice lowercases the model line, so the logic is named relative to the run folder.
     deck.write_text(DECK.format(
-        header=header, netlist=netlist, root=root, step=time_step,
+        header=header, netlist=netlist, step=time_step,
         positive=wrapped(positive), negative=wrapped(negative), clock_delay=start + CLOCK_EDGE_NS,
         line_label=LINE_LABELS[arguments.line], clkdiv_delay=clkdiv_delay, logic_clock=logic_pulse,
         logic_label="logic clocked from CLKDIV" if arguments.line == "1010" else "100 MHz logic clock",

@@ -1,5 +1,6 @@
 dda_range: linearity of each DDA pair of comparators 1 and 15 over the full input range
 .include $ROOT/circuits/comparator.spice
+.include $ROOT/circuits/comparator_array.spice
 
 * supply and bench reference
 Vvdd vdd_src 0 {vdd}
@@ -24,8 +25,8 @@ Rinn inn_src inn 50
 Vclk clk 0 0
 Vhigh high 0 {vdd}
 Vlow low 0 0
-X1 inp inn t1 t15 low high clk low low low low high nref nbias out1 vdd 0 comparator
-X15 inp inn t15 t1 low high clk low low low low high nref nbias out15 vdd 0 comparator
+X1 inp inn t1 t15 low high clk low low low low high nref nbias out1 vdd 0 comparator_estimated
+X15 inp inn t15 t1 low high clk low low low low high nref nbias out15 vdd 0 comparator_estimated
 Xflop1 clk out1 0 0 vdd vdd q1 sky130_fd_sc_hd__dfxtp_1
 Xflop15 clk out15 0 0 vdd vdd q15 sky130_fd_sc_hd__dfxtp_1
 

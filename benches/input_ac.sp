@@ -38,64 +38,77 @@ Xline inp inn 0
 + inp_1 inp_2 inp_3 inp_4 inp_5 inp_6 inp_7 inp_9 inp_10 inp_11 inp_12 inp_13 inp_14 inp_15
 + inn_1 inn_2 inn_3 inn_4 inn_5 inn_6 inn_7 inn_9 inn_10 inn_11 inn_12 inn_13 inn_14 inn_15 input_line
 
+* input stage with the wire estimates of its schematic
+* The drawn comparator carries its own wiring, so these estimates sit here,
+* where the input stage is simulated on its own.
+.subckt input_stage INP INN TAPP TAPN CAL CALB NREF GATEP GATEN OUTP OUTN VDD VSS
+Xinput INP INN TAPP TAPN CAL CALB NREF GATEP GATEN OUTP OUTN VDD VSS comparator_input
+Cgatep GATEP VSS 3f $ wire estimate
+Cgaten GATEN VSS 3f $ wire estimate
+Ctapp TAPP VSS 5f $ wire estimate
+Ctapn TAPN VSS 5f $ wire estimate
+Coutp OUTP VSS 3f $ wire estimate
+Coutn OUTN VSS 3f $ wire estimate
+.ends input_stage
+
 * comparator k: switch, DDA and preamplifier 1 as in the comparator, taps k and 16-k
-Xin1 inp_1 inn_1 t1 t15 cali calb nref gp1 gn1 d1p d1n vdd 0 comparator_input
+Xin1 inp_1 inn_1 t1 t15 cali calb nref gp1 gn1 d1p d1n vdd 0 input_stage
 Xpre1 d1p d1n p1p p1n nbias vdd 0 preamp
 Cp1p p1p 0 4f $ wire estimate with the DAC load, as in the comparator
 Cp1n p1n 0 4f
-Xin2 inp_2 inn_2 t2 t14 cali calb nref gp2 gn2 d2p d2n vdd 0 comparator_input
+Xin2 inp_2 inn_2 t2 t14 cali calb nref gp2 gn2 d2p d2n vdd 0 input_stage
 Xpre2 d2p d2n p2p p2n nbias vdd 0 preamp
 Cp2p p2p 0 4f
 Cp2n p2n 0 4f
-Xin3 inp_3 inn_3 t3 t13 cali calb nref gp3 gn3 d3p d3n vdd 0 comparator_input
+Xin3 inp_3 inn_3 t3 t13 cali calb nref gp3 gn3 d3p d3n vdd 0 input_stage
 Xpre3 d3p d3n p3p p3n nbias vdd 0 preamp
 Cp3p p3p 0 4f
 Cp3n p3n 0 4f
-Xin4 inp_4 inn_4 t4 t12 cali calb nref gp4 gn4 d4p d4n vdd 0 comparator_input
+Xin4 inp_4 inn_4 t4 t12 cali calb nref gp4 gn4 d4p d4n vdd 0 input_stage
 Xpre4 d4p d4n p4p p4n nbias vdd 0 preamp
 Cp4p p4p 0 4f
 Cp4n p4n 0 4f
-Xin5 inp_5 inn_5 t5 t11 cali calb nref gp5 gn5 d5p d5n vdd 0 comparator_input
+Xin5 inp_5 inn_5 t5 t11 cali calb nref gp5 gn5 d5p d5n vdd 0 input_stage
 Xpre5 d5p d5n p5p p5n nbias vdd 0 preamp
 Cp5p p5p 0 4f
 Cp5n p5n 0 4f
-Xin6 inp_6 inn_6 t6 t10 cali calb nref gp6 gn6 d6p d6n vdd 0 comparator_input
+Xin6 inp_6 inn_6 t6 t10 cali calb nref gp6 gn6 d6p d6n vdd 0 input_stage
 Xpre6 d6p d6n p6p p6n nbias vdd 0 preamp
 Cp6p p6p 0 4f
 Cp6n p6n 0 4f
-Xin7 inp_7 inn_7 t7 t9 cali calb nref gp7 gn7 d7p d7n vdd 0 comparator_input
+Xin7 inp_7 inn_7 t7 t9 cali calb nref gp7 gn7 d7p d7n vdd 0 input_stage
 Xpre7 d7p d7n p7p p7n nbias vdd 0 preamp
 Cp7p p7p 0 4f
 Cp7n p7n 0 4f
-Xin8 inp inn t8 t8 cali calb nref gp8 gn8 d8p d8n vdd 0 comparator_input
+Xin8 inp inn t8 t8 cali calb nref gp8 gn8 d8p d8n vdd 0 input_stage
 Xpre8 d8p d8n p8p p8n nbias vdd 0 preamp
 Cp8p p8p 0 4f
 Cp8n p8n 0 4f
-Xin9 inp_9 inn_9 t9 t7 cali calb nref gp9 gn9 d9p d9n vdd 0 comparator_input
+Xin9 inp_9 inn_9 t9 t7 cali calb nref gp9 gn9 d9p d9n vdd 0 input_stage
 Xpre9 d9p d9n p9p p9n nbias vdd 0 preamp
 Cp9p p9p 0 4f
 Cp9n p9n 0 4f
-Xin10 inp_10 inn_10 t10 t6 cali calb nref gp10 gn10 d10p d10n vdd 0 comparator_input
+Xin10 inp_10 inn_10 t10 t6 cali calb nref gp10 gn10 d10p d10n vdd 0 input_stage
 Xpre10 d10p d10n p10p p10n nbias vdd 0 preamp
 Cp10p p10p 0 4f
 Cp10n p10n 0 4f
-Xin11 inp_11 inn_11 t11 t5 cali calb nref gp11 gn11 d11p d11n vdd 0 comparator_input
+Xin11 inp_11 inn_11 t11 t5 cali calb nref gp11 gn11 d11p d11n vdd 0 input_stage
 Xpre11 d11p d11n p11p p11n nbias vdd 0 preamp
 Cp11p p11p 0 4f
 Cp11n p11n 0 4f
-Xin12 inp_12 inn_12 t12 t4 cali calb nref gp12 gn12 d12p d12n vdd 0 comparator_input
+Xin12 inp_12 inn_12 t12 t4 cali calb nref gp12 gn12 d12p d12n vdd 0 input_stage
 Xpre12 d12p d12n p12p p12n nbias vdd 0 preamp
 Cp12p p12p 0 4f
 Cp12n p12n 0 4f
-Xin13 inp_13 inn_13 t13 t3 cali calb nref gp13 gn13 d13p d13n vdd 0 comparator_input
+Xin13 inp_13 inn_13 t13 t3 cali calb nref gp13 gn13 d13p d13n vdd 0 input_stage
 Xpre13 d13p d13n p13p p13n nbias vdd 0 preamp
 Cp13p p13p 0 4f
 Cp13n p13n 0 4f
-Xin14 inp_14 inn_14 t14 t2 cali calb nref gp14 gn14 d14p d14n vdd 0 comparator_input
+Xin14 inp_14 inn_14 t14 t2 cali calb nref gp14 gn14 d14p d14n vdd 0 input_stage
 Xpre14 d14p d14n p14p p14n nbias vdd 0 preamp
 Cp14p p14p 0 4f
 Cp14n p14n 0 4f
-Xin15 inp_15 inn_15 t15 t1 cali calb nref gp15 gn15 d15p d15n vdd 0 comparator_input
+Xin15 inp_15 inn_15 t15 t1 cali calb nref gp15 gn15 d15p d15n vdd 0 input_stage
 Xpre15 d15p d15n p15p p15n nbias vdd 0 preamp
 Cp15p p15p 0 4f
 Cp15n p15n 0 4f

@@ -150,7 +150,9 @@ tran 10p 62n
 let difference = v(inp) - v(inn)
 let open = v(inp_src) - v(inn_src)
 meas tran t_first_one when v(out)=half_vdd rise=1 from=9n
-let t_sample = t_first_one - 0.5e-9
+* The level is read at the latch edge that made the first 1, not at a fixed time
+* before the output rose, because the decision takes longer at the slow corner.
+meas tran t_sample when v(ckl)=half_vdd rise=last to=$&t_first_one
 meas tran coarse find difference at=$&t_sample
 meas tran coarse_open find open at=$&t_sample
 let divider = 2 * coarse / coarse_open

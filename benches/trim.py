@@ -85,7 +85,7 @@ def mismatch_header(text, seed):
     return text
 
 
-def deck(header, netlist, root, vdd_level):
+def deck(header, netlist, vdd_level):
     """One input and termination per comparator, and a slow ramp of the input for each trim code.
 
     A transient carries the circuit from one code to the next, so the operating point is
@@ -124,7 +124,6 @@ def deck(header, netlist, root, vdd_level):
     return f"""trim sample
 .include {header}
 .include {netlist}
-.include {root}/circuits/comparator.spice
 Vvdd vdd_src 0 {{vdd}}
 Rvdd vdd_src vdd 2
 Vvrt vrt_src 0 1.45
@@ -150,12 +149,12 @@ wrdata ramps.txt {gates} {chains}
 """
 
 
-def run_seed(seed, header_text, netlist, root, workdir):
+def run_seed(seed, header_text, netlist, workdir):
     folder = workdir / f"seed{seed}"
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(mismatch_header(header_text, seed))
-    (folder / "trim.sp").write_text(deck(header, netlist, root, os.environ["SIGNOFF_VDD"]))
+    (folder / "trim.sp").write_text(deck(header, netlist, os.environ["SIGNOFF_VDD"]))
     result = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "trim.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -186,9 +185,8 @@ def main():
     header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = os.environ["SIGNOFF_NETLIST"]
     workdir = Path(os.environ["SIGNOFF_DIR"])
-    root = Path.cwd()
     with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(lambda s: run_seed(s, header_text, netlist, root, workdir), SEEDS))
+        results = list(pool.map(lambda s: run_seed(s, header_text, netlist, workdir), SEEDS))
     for k in COMPARATORS:
         figures = summarize({seed: found[k] for seed, found, _ in results},
                             {seed: taps[k] for seed, _, taps in results})

@@ -1,0 +1,27 @@
+# Comparator layout failures
+
+The first drawing of the comparator passed DRC and LVS, but its extracted netlist missed or nearly missed several rows that the schematic met. Each case below was found by running the sign-off benches on the extracted comparator (`signoff sim` with the layout key), and each was mended in the circuit or the layout before the sign-off run.
+
+## Chain gain fell 2 to 4 dB
+
+The first extracted chain gave 28.6, 28.2 and 28.3 dB at tt, ss_cold and ff_hot against 30.6, 32.0 and 29.0 dB on the schematic, with the bandwidth at ss_cold down from 909 to 614 MHz. The sky130 models are binned on the width of one finger, and the layout had drawn the preamplifier pairs in 1.5 µm fingers, the second-stage pair in 1.5 µm fingers and the tails in 5 µm fingers, where the schematic simulated single devices of 6, 3 and 20 µm. The schematic with those finger counts (nf) gave 27.9, 27.4 and 27.8 dB, so the loss was the devices and not the wiring.
+
+The schematic now states the finger count of every fingered device, and the preamplifier and DDA are drawn with wider fingers: the input pairs in 3 µm fingers (nf=2), the second-stage pair as single 3 µm fingers, the tails in 10 µm fingers, the DDA pairs in 6 µm and its tails in 9.5 µm fingers. The schematic with these counts gave 29.9, 31.0 and 28.6 dB, and the extracted chain 30.5, 32.1 and 29.0 dB with 1071, 906 and 1214 MHz (`signoff sim -j 3 signoff/levcal4.toml chain_ac --corner tt,ss_cold,ff_hot`, before the latch change below). LVS does not compare nf, so the finger counts were checked in the extracted netlist.
+
+## The open input switch coupled the line onto the held gate
+
+With CAL high the calibrate bench with a 1010 line at ss_cold stopped with "the comparator did not flip within 5 mV of the taps' threshold", while the same extracted comparator on an idle line calibrated within 0.2 steps. The input switch's 80 µm PMOS was drawn with its source and drain columns on met1 side by side along every finger, which put 16.0 fF of wiring between INP and GATEP (and between INN and GATEN). Across the open switch that capacitance carried every line edge onto the held gate, where the schematic had about 1 fF. Removing only those two capacitors from the extracted netlist made the same run end at code 16, 0.56 steps from zero.
+
+The switch is redrawn with its source and drain columns on li1 inside the device, INP collected beyond one end of the fingers and GATEP beyond the other, and a VSS shield on li1 over every gate. The coupling is 1.8 fF. The wider finger pitch adds junction area on both sides of the switch, which the extracted netlist carries.
+
+## The latch slowed and left a near-threshold decision unresolved
+
+Each regenerative node of the StrongARM carries about 8.8 fF of wiring in the layout and had none in the schematic. The extracted comparator resolved 35 mV in 0.56, 0.83 and 0.44 ns at tt, ss_cold and ff_hot (0.34, 0.50 and 0.27 ns on the schematic), and in the memory bench at ss_cold one decision 0.05 mV above the threshold was still at mid-rail 1.9 ns after its clock edge, so the bench could not read the latch's memory. Every StrongARM device now has twice its width, as twice the fingers at the same finger width. A run of the extracted netlist with the latch's devices doubled resolved in 0.46, 0.68 and 0.37 ns and read a memory spread of 0.1 mV at ss_cold.
+
+## The memory bench read the coarse threshold one level late
+
+The memory bench took the level that made the first 1 at 0.5 ns before the output rose. With the slower drawn latch that instant fell after the next level change, so the fine staircase was centred 1 mV too high and started past the threshold. The bench now reads the level at the latch clock edge that made the first 1.
+
+## Notes from the drawing
+
+Magic reads a res_high_po body as the drawn length between its contact slots, so the strips are drawn at the schematic's l (a body drawn 0.16 µm short read back 10.36 µm for 10.52). A dummy transistor is dropped by LVS only with its gate, source and drain all on one supply, so every dummy gate is tied to VSS.
