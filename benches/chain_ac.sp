@@ -1,5 +1,9 @@
 chain_ac: comparator 8 chain gain and bandwidth, DDA gates to the latch input
 .include $ROOT/circuits/comparator.spice
+.include $ROOT/circuits/termination.spice
+.include $ROOT/circuits/ladder.spice
+.include $ROOT/circuits/bias.spice
+.include $ROOT/circuits/trim_ref.spice
 
 * supply and bench reference
 Vvdd vdd_src 0 {vdd}
