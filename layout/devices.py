@@ -1,6 +1,4 @@
-"""Checked: sr_latch DRC and LVS clean.
-
-Device drawing functions for the comparator blocks (sky130, klayout.db).
+"""Device drawing functions for the comparator blocks (sky130, klayout.db).
 
 Coordinates are in um on the 5 nm grid; every function returns the boxes a
 block wires to, as Pin(net, layer, box).
@@ -149,6 +147,15 @@ def _inset(cut, width, height):
 
 # MOSFET
 
+def diffusion(drawing, kind, X, Y, length, W, well=True):
+    """Diffusion with its implant, and for a PMOS its n-well unless the caller draws one (nm)."""
+    drawing.rect("diff", X, Y, X + length, Y + W)
+    implant = "nsdm" if kind == "n" else "psdm"
+    drawing.rect(implant, X - IMPLANT, Y - IMPLANT, X + length + IMPLANT, Y + W + IMPLANT)
+    if kind == "p" and well:
+        drawing.rect("nwell", X - WELL, Y - WELL, X + length + WELL, Y + W + WELL)
+
+
 class Device:
     def __init__(self, pins, bbox):
         self.pins = pins
@@ -213,11 +220,7 @@ def mosfet(drawing, kind, w, l, nf, x=0.0, y=0.0, nets=("S", "D", "G"),
     bottom_strap = strap in ("bottom", "both")
 
     # diffusion, implant, well
-    drawing.rect("diff", X, Y, X + length, Y + W)
-    implant = "nsdm" if kind == "n" else "psdm"
-    drawing.rect(implant, X - IMPLANT, Y - IMPLANT, X + length + IMPLANT, Y + W + IMPLANT)
-    if kind == "p" and well:
-        drawing.rect("nwell", X - WELL, Y - WELL, X + length + WELL, Y + W + WELL)
+    diffusion(drawing, kind, X, Y, length, W, well)
 
     # columns
     roles = []
@@ -431,7 +434,7 @@ def tap_ring(drawing, inner, kind="p", net="VSS", width=0.29, well=True):
     return pins
 
 
-# front-end additions
+# shared finger rows
 
 ROW_STRAP_GAP = 340     # diffusion to strap, room for the other side's endcaps
 
@@ -474,11 +477,7 @@ def finger_row(drawing, kind, w, l, x, y, columns, gates, well=True):
     pitch = L + SD
     length = SD + len(gates) * pitch
 
-    drawing.rect("diff", X, Y, X + length, Y + W)
-    implant = "nsdm" if kind == "n" else "psdm"
-    drawing.rect(implant, X - IMPLANT, Y - IMPLANT, X + length + IMPLANT, Y + W + IMPLANT)
-    if kind == "p" and well:
-        drawing.rect("nwell", X - WELL, Y - WELL, X + length + WELL, Y + W + WELL)
+    diffusion(drawing, kind, X, Y, length, W, well)
 
     # source and drain columns
     ncontacts = max(1, (W - 80 - 170) // 340 + 1)
@@ -573,7 +572,7 @@ def via1(drawing, cx, cy, net=None, m1="v", m2="h"):
     return Pin(net, "met2", dbox(X - 160, Y - 160, X + 160, Y + 160))
 
 
-# switch additions
+# shielded switch rows
 
 SHIELD_PITCH = 680      # gate, column, shield and their spaces on li1
 
@@ -611,11 +610,7 @@ def shielded_switch(drawing, kind, w, l, nf, x, y, outer, inner, outer_side="top
     sign = 1 if top else -1
     row = ShieldedRow()
 
-    drawing.rect("diff", X, Y, X + length, Y + W)
-    implant = "nsdm" if kind == "n" else "psdm"
-    drawing.rect(implant, X - IMPLANT, Y - IMPLANT, X + length + IMPLANT, Y + W + IMPLANT)
-    if kind == "p" and well:
-        drawing.rect("nwell", X - WELL, Y - WELL, X + length + WELL, Y + W + WELL)
+    diffusion(drawing, kind, X, Y, length, W, well)
 
     # contacts along every column
     ncontacts = max(1, (W - 80 - 170) // 340 + 1)

@@ -83,6 +83,17 @@ def supply_rail(block, x1, x2, y1, y2, net, count=3):
         block.pin(net, x1 + k * step, y1, x1 + k * step + side, y2)
 
 
+def gate_straps(b, row, first, second):
+    """Two (net, x) gate straps of a finger row out to their trunks at x, on
+    met2 at the first strap's height, which is returned."""
+    y = centre_y(row.strap_boxes(first[0])[0])
+    for net, x in (first, second):
+        strap = row.strap_boxes(net)[0]
+        b.via(centre_x(strap), y, m1="h")
+        b.hline(min(x, centre_x(strap)) - 0.16, max(x, centre_x(strap)) + 0.16, y)
+    return y
+
+
 # preamplifier
 
 def draw_preamp(layout, labels=True):
@@ -184,26 +195,14 @@ def draw_preamp(layout, labels=True):
     b.track(pair2.column_boxes("S2") + tail2.column_boxes("S2"), b_s2, xc)
     b.track(pair2.column_boxes("OUTP"), b_outp, left["OUTP"])
     b.track(pair2.column_boxes("OUTN"), b_outn, right["OUTN"])
-    gate_xp = pair2.strap_boxes("XP")[0]
-    gate_xn = pair2.strap_boxes("XN")[0]
-    y_g2 = centre_y(gate_xp)
-    b.via(centre_x(gate_xp), y_g2, m1="h")
-    b.hline(left["XP"] - 0.16, centre_x(gate_xp) + 0.16, y_g2)
-    b.via(centre_x(gate_xn), y_g2, m1="h")
-    b.hline(centre_x(gate_xn) - 0.16, right["XN"] + 0.16, y_g2)
+    y_g2 = gate_straps(b, pair2, ("XP", left["XP"]), ("XN", right["XN"]))
 
     # feedback pair nets
     f_x, f_sf = y_f + 0.2, y_f + 0.7
     b.track(pairf.column_boxes("XP"), f_x, left["XP"])
     b.track(pairf.column_boxes("XN"), f_x, right["XN"])
     b.track(pairf.column_boxes("SF"), f_sf, right["SF"])
-    gate_op = pairf.strap_boxes("OUTP")[0]
-    gate_on = pairf.strap_boxes("OUTN")[0]
-    y_gf = centre_y(gate_op)
-    b.via(centre_x(gate_op), y_gf, m1="h")
-    b.hline(left["OUTP"] - 0.16, centre_x(gate_op) + 0.16, y_gf)
-    b.via(centre_x(gate_on), y_gf, m1="h")
-    b.hline(centre_x(gate_on) - 0.16, right["OUTN"] + 0.16, y_gf)
+    y_gf = gate_straps(b, pairf, ("OUTP", left["OUTP"]), ("OUTN", right["OUTN"]))
 
     # resistor heads
     r_x, r_out = 17.1, 17.8

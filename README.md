@@ -1,6 +1,6 @@
 # levcal4
 
-levcal4 is a self-calibrating 4-bit, 500 MS/s flash ADC hard macro on SKY130 for the receive path of a multilevel serial link. It converts a ±400 mV differential input (50 mV LSB) into a registered Gray code. Fifteen comparators compare the input with a resistor ladder, and each carries a 5-bit current-steering offset trim that the calibration logic sets after every reset. The analog blocks are hand-written SPICE on nfet_01v8, pfet_01v8, res_generic_po, res_high_po and cap_mim_m3_1, the encoder is built from sky130_fd_sc_hd cells, and the calibration logic is SystemVerilog.
+levcal4 is a self-calibrating 4-bit, 500 MS/s flash ADC hard macro on SKY130 for the receive path of a multilevel serial link. It converts a ±400 mV differential input (50 mV LSB) into a registered Gray code. Fifteen comparators compare the input with a resistor ladder, and each carries a 5-bit current-steering offset trim that the calibration logic sets after every reset. The analog blocks are hand-written SPICE on nfet_01v8, pfet_01v8, res_generic_po, res_high_po and cap_mim_m3_1, the encoder is built from sky130_fd_sc_hd cells, and the calibration logic is SystemVerilog. The comparator is drawn by klayout.db scripts (layout/), passes Magic's DRC and netgen's LVS, and the benches that instantiate it simulate its extracted netlist.
 
 ```
  VRT ─┬─ res_high_po ladder, 16 × 25 mV ─┬─ VRB        taps T1..T15, MIM decoupled
@@ -14,7 +14,7 @@ levcal4 is a self-calibrating 4-bit, 500 MS/s flash ADC hard macro on SKY130 for
  │          ▲ trim_dac, TRIM[5k-1:5k-5], half-step centring unit on CAL     │
  └───────────────────────────────────────────────────────────────────────────┘
  bias (constant gm) ─► NBIAS, preamplifier tails
- trim_ref ((VRT-VRB)/R_T) ─► NREF, DDA tails and trim DAC units
+ trim_ref ((VRT-VRB)/R_T) ─► NREF, DDA tails and each trim DAC's unit bias
  CLK ─► clock_tree ─► 15 latches, encoder flops
  Q1..Q15 ─► encoder (THERM, majority, Gray ranks; CLK/16) ─► THERM[14:0], D[3:0], CLKDIV
  THERM, CLKDIV ─► levcal4_cal ─► CAL, TRIM[74:0], DONE, CAL_ERROR
@@ -102,20 +102,24 @@ What is not met or not built yet is listed in `signoff/pending`, which CI prints
 
 ## Tools
 
-The project needs ngspice (45), Icarus Verilog, Yosys with read_slang, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and pytest, and `signoff`, the sign-off command installed on the design machines. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list in `signoff/pending`.
+The project needs ngspice (45), Icarus Verilog, Yosys with read_slang, Magic, Netgen and KLayout (the kit's DRC deck), the sky130A PDK under `$PDK_ROOT`, Python 3 with venv, and `signoff`, the sign-off command installed on the design machines. The Makefile builds a virtual environment under build/venv with numpy, scipy, matplotlib, pytest and the klayout module from the Python registry, and runs every Python step in it, because a stock Debian Python refuses pip into the system. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list in `signoff/pending`.
 
 ## Running
 
 ```
 make converter      # set-up, then the converter bench at the typical corner
-make check          # set-up, the Python tests, the RTL build and the whole signoff run
+make check          # set-up, the Python tests, the RTL build, the layout and every signoff configuration
+make layout         # draws the comparator and runs its DRC, LVS and extraction
+make picture        # doc/comparator_layout.png from the drawn comparator
 make convergence CONVERGENCE="converter memory" CORNERS=tt,ss_cold JOBS=2
                     # the latch-deciding benches again at a finer step, outside CI
 make crossings CROSSINGS="chain_ac resolve" JOBS=3
                     # benches at the corner crossings of runs/crossings.toml, outside CI
+make drawn-converter DRAWN_CORNERS=tt
+                    # the converter on fifteen extracted comparators, outside CI
 ```
 
-`make converter` prints the converter's codes present, code decreases, code-hop errors, latch decisions against the chain output, and power. `make check` is what CI runs (`.ci/run`), followed by the open items. While working on one block, `signoff sim signoff/levcal4.toml BENCH --corner tt` runs one bench at one corner.
+`make converter` prints the converter's codes present, code decreases, code-hop errors, latch decisions against the chain output, and power. `make check` is what CI runs (`.ci/run`), followed by the open items. While working on one block, `signoff sim signoff/levcal4.toml BENCH --corner tt` runs one bench at one corner. `build/venv/bin/python3 layout/comparator.py --blocks build/layout/blocks` also writes each block alone with its port labels, for checking it on its own.
 
 ## Ports
 
@@ -137,10 +141,11 @@ levcal4_cal (rtl/levcal4_cal.sv) has clk, rst_n, therm[14:0], clkdiv, cal, trim[
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one SPICE subcircuit a block; comparator.spice holds the comparator and its input stage (switch and DDA), input_line.spice the input pair's wiring along the comparators, comparator_array.spice the fifteen comparators with the tap and TRIM mapping, levcal4.spice the macro top |
+| circuits/ | one SPICE subcircuit a block; comparator.spice holds the drawn comparator, its core and its input stage (switch and DDA), input_line.spice the input pair's wiring along the comparators, comparator_array.spice the fifteen comparators with the tap and TRIM mapping and the drawn wiring as loads, levcal4.spice the macro top |
+| layout/ | the comparator's klayout.db scripts: device functions, one module a block group, the top that places and wires them, and the picture |
 | benches/ | ngspice decks and the command benches with their post-processing |
 | rtl/ | levcal4_cal |
-| signoff/ | levcal4.toml (benches, cells, project rows), the locked levcal4.limits.toml, pending |
-| runs/ | configurations for runs outside CI (time-step convergence, corner crossings, the idle calibrate case on the nominal comparator) |
+| signoff/ | levcal4.toml (benches, cells, project rows), the locked levcal4.limits.toml, comparator.toml (the drawn comparator's DRC, LVS and chain gain), pending |
+| runs/ | configurations for runs outside CI (time-step convergence, corner crossings, the idle calibrate case on the nominal comparator, the converter on the drawn comparator) |
 | tests/ | pytest tests of the measurement code and of the netlists, and the planted faults (tests/faults/) |
 | doc/ | design review, datasheet, time-step convergence records, notes on design failures |

@@ -1,6 +1,6 @@
-# Planted circuit faults
+# Planted faults
 
-Two slips are planted by `signoff run` as [[fault]] entries in signoff/levcal4.toml. Each is a patch in tests/faults/ that applies with `patch -p1` to the committed tree, and each was shown to fail its row before the entry was added. We applied the patch to a copy of the tree (`git archive HEAD | tar -x -C /tmp/cx_fault_NAME`, then `patch -p1`) and ran the row's bench there at the row's corners, against the same command on the clean tree.
+Two circuit slips are planted by `signoff run` as [[fault]] entries in signoff/levcal4.toml. Each is a patch in tests/faults/ that applies with `patch -p1` to the committed tree, and each was shown to fail its row before the entry was added. We applied the patch to a copy of the tree (`git archive HEAD | tar -x -C /tmp/cx_fault_NAME`, then `patch -p1`) and ran the row's bench there at the row's corners, against the same command on the clean tree.
 
 | Fault | Slip | Row | Clean | Planted | CPU a run |
 |---|---|---|---|---|---|
@@ -28,3 +28,13 @@ cd /tmp/cx_fault_dda_short_degeneration && signoff sim -j 3 signoff/levcal4.toml
 ```
 
 In the sign-off run the two faults rerun trim_map once and dda_range three times, about 80 CPU-s together. We did not run `signoff run --only faults`.
+
+The figures above are from the schematic comparator before it was drawn. Both patches change circuits/ only, and a drawn comparator is simulated from its layout, so both benches now run the schematic comparator with the drawn wiring as loads (comparator_estimated in circuits/comparator_array.spice). Both measure a DC transfer on slow ramps, where the extraction adds only capacitance. The patches were regenerated against the trim DAC's new unit bias and the DDA's finger counts, with unchanged slips.
+
+## Layout: the StrongARM's inputs crossed
+
+signoff/comparator.toml plants one layout slip. Its patch crosses the third preamplifier's outputs at the StrongARM in the comparator's net map of layout/comparator.py, a one-line slip in the wiring table, and the entry rebuilds the GDS with `make gds`. The drawing still passes the script's own spacing check and DRC, and netgen reports the third preamplifier's second-stage and feedback devices wired differently, so lvs fails.
+
+```
+signoff run signoff/comparator.toml --only lvs,faults
+```
