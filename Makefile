@@ -77,7 +77,7 @@ JOBS ?= 1
 CONVERGENCE ?= resolve
 FINER_resolve := s/^tran 5p 16n$$/tran 2.5p 16n/
 FINER_clock_tree := s/^tran 5p 4.5n$$/tran 2.5p 4.5n/
-FINER_cal_settle := s/^tran 20p 250n$$/tran 10p 250n/
+FINER_cal_settle := s/^tran 10p 250n$$/tran 5p 250n/
 FINER_memory := s/^tran 10p \([0-9]*n\)$$/tran 5p \1/
 FINER_converter := s/^\.options klu trtol=1$$/.options klu trtol=0.5/
 

@@ -42,7 +42,7 @@ Xtherm clk out 0 0 vdd vdd therm sky130_fd_sc_hd__dfxtp_1
 .control
 set num_threads=1
 save v(xcmp.gatep) v(xcmp.gaten) v(t1) v(t15) v(inp) v(inn) v(cali)
-tran 20p 250n
+tran 10p 250n
 
 * DDA input with CAL high, gates against their own taps
 let held = (v(xcmp.gatep) - v(t1)) - (v(xcmp.gaten) - v(t15))

@@ -40,22 +40,23 @@ Xcmp15 INP_15 INN_15 T15 T1 CAL CALB CKL15 TRIM70 TRIM71 TRIM72 TRIM73 TRIM74 NR
 
 * comparator schematic with the wiring of its drawn layout as loads
 * The converter runs fifteen comparators on the schematic to stay within its CPU
-* budget, so each carries the total wiring capacitance that the extraction of the
-* drawn comparator gives its inner nets, rounded, as a load to VSS.
+* budget. Each inner net carries what the extraction of the drawn comparator gives
+* it to the supplies and the static nets, plus twice its coupling to the other
+* side of its pair, rounded. Coupling to nets that move with it is left out.
 .subckt comparator_estimated INP INN TAPP TAPN CAL CALB CLK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 NREF NBIAS OUT VDD VSS
 Xcore INP INN TAPP TAPN CAL CALB CLK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 NREF NBIAS OUT VDD VSS
 + GATEP GATEN D1P D1N P1P P1N P2P P2N P3P P3N LP LN OUTB comparator_core
-Cgatep GATEP VSS 31f $ drawn wiring
-Cgaten GATEN VSS 34f $ drawn wiring
-Cd1p D1P VSS 20f $ drawn wiring
-Cd1n D1N VSS 25f $ drawn wiring
-Cp1p P1P VSS 19f $ drawn wiring
-Cp1n P1N VSS 20f $ drawn wiring
-Cp2p P2P VSS 13f $ drawn wiring
-Cp2n P2N VSS 13f $ drawn wiring
-Cp3p P3P VSS 12f $ drawn wiring
-Cp3n P3N VSS 11f $ drawn wiring
-Clp LP VSS 8f $ drawn wiring
+Cgatep GATEP VSS 26f $ drawn wiring
+Cgaten GATEN VSS 28f $ drawn wiring
+Cd1p D1P VSS 15f $ drawn wiring
+Cd1n D1N VSS 16f $ drawn wiring
+Cp1p P1P VSS 13f $ drawn wiring
+Cp1n P1N VSS 13f $ drawn wiring
+Cp2p P2P VSS 8.5f $ drawn wiring
+Cp2n P2N VSS 8f $ drawn wiring
+Cp3p P3P VSS 8f $ drawn wiring
+Cp3n P3N VSS 7f $ drawn wiring
+Clp LP VSS 5f $ drawn wiring
 Cln LN VSS 4f $ drawn wiring
 Coutb OUTB VSS 4f $ drawn wiring
 .ends comparator_estimated

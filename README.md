@@ -22,83 +22,62 @@ levcal4 is a self-calibrating 4-bit, 500 MS/s flash ADC hard macro on SKY130 for
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` on a fresh clone of commit e528508 (the whole `signoff run signoff/levcal4.toml`, 2026-12-21, SIGNOFF OPEN with 87 tests passed), whose circuits, benches and configuration this version keeps unchanged (later commits touched documents, the plot and the open list only), on the schematic netlists with junction areas and estimated wire loads. No layout is drawn yet, so rows that the specification holds after extraction are met on the schematic only. A range is the spread over comparators, samples or ramps at that corner, and the margin is taken at the worst corner. Every bench whose figure rests on a latch decision runs at a time step shown to converge against a finer run on the same netlist (doc/convergence.md, `make convergence`). The same benches were also run once at the corner crossings that the ranges allow, outside CI (doc/crossings.md, `make crossings`).
+Every figure below comes from the CI run of `.ci/run` on a fresh clone of commit CICOMMIT (`signoff run` of signoff/comparator.toml and signoff/levcal4.toml, 2026-12-21), run under `env -i` with only the standard system directories on PATH, an empty HOME and PDK_ROOT, where python3 is Debian's 3.13. signoff/comparator.toml ended SIGNOFF PASS and signoff/levcal4.toml SIGNOFF OPEN, with 87 tests passed. A range is the spread over comparators, samples or ramps at that corner, and the margin is taken at the worst corner. Every bench whose figure rests on a latch decision runs at a time step shown to converge against a finer run on the same netlist (doc/convergence.md, `make convergence`). The benches were also run once at the corner crossings that the ranges allow, outside CI (doc/crossings.md, `make crossings`).
 
-| Row | Limit | tt | ss_cold | ff_hot | Worst margin |
-|---|---|---|---|---|---|
-| chain_gain (dB) | ≥ 26 | 30.56 | 31.96 | 28.98 | 2.98 dB at ff_hot |
-| chain_bandwidth (MHz) | ≥ 500 | 1098 | 909 | 1293 | 409 MHz at ss_cold |
-| chain_peaking (dB) | ≤ 1 | 0 | 0 | 0 | 1 dB |
-| resolve_time (ns) | ≤ 0.9 (stretch 0.55) | 0.342 | 0.497 | 0.270 | 0.403 ns at ss_cold (stretch met by 0.053 ns) |
-| trim_step (mV) | 2 to 3 | 2.43 to 2.46 | 2.33 to 2.36 | 2.63 to 2.66 | 0.33 mV at ss_cold |
-| trim_range (sigma) | ≥ 4 | 5.45 to 6.44 | 5.73 to 6.92 | 5.38 to 6.25 | 1.38 sigma at ff_hot |
-| pre-trim offset sigma (mV, datasheet) | plan ≤ 7 | 6.26 to 7.33 | 5.96 to 7.13 | 6.84 to 7.88 | |
-| calibration (steps), 3 samples | ≤ 1 | 0.01 to 0.27 | 0.12 to 0.40 | 0.04 to 0.43 | 0.57 step at ff_hot |
-| bias_startup (ns), 1 µs and 100 µs ramps | ≤ 2000 | 363 | 1013 | 108 | 988 ns at ss_cold |
-| trim_reference_stability (deg) | ≥ 60 | 87.6 | 87.2 | 87.9 | 27.2° at ss_cold |
-| converter_codes_tt, converter_codes | ≥ 16 | 16 | 16 | 16 | met |
-| converter_monotonic_tt, converter_monotonic | ≤ 0 | 0 | 0 | 0 | met |
-| power (mW) | ≤ 40 at tt | 31.9 | | | 8.1 mW |
-| yield, sndr, model_agreement | | not built | | | |
-| logic_bench, logic_reset, flow rows | | not built | | | |
+The comparator is drawn (below). Every bench that instantiates it simulates its extracted netlist (capacitance only): chain_ac, resolve, trim, calibrate, calibrate_1010, calibrate_pam4, memory and cal_settle. The converter, trim_map and dda_range run the schematic comparator with the drawn wiring as loads (comparator_estimated in circuits/comparator_array.spice), because fifteen extracted comparators take about 1.75 times the converter's CPU and the sum would leave the 12,600 CPU-second budget, and because the two circuit faults patch the schematic. The other blocks are schematics with junction areas and estimated wire loads. The converter on fifteen drawn comparators was run outside CI (`make drawn-converter`, below).
+
+| Row | Limit | tt | ss_cold | ff_hot | Netlist | Worst margin |
+|---|---|---|---|---|---|---|
+| chain_gain (dB) | ≥ 26 | 30.54 | 32.13 | 29.01 | extracted | 3.01 dB at ff_hot |
+| chain_bandwidth (MHz) | ≥ 500 | 1067 | 900 | 1210 | extracted | 400 MHz at ss_cold |
+| chain_peaking (dB) | ≤ 1 | 0.020 | 0.024 | 0 | extracted | 0.98 dB |
+| resolve_time (ns) | ≤ 0.9 (stretch 0.55) | 0.453 | 0.667 | 0.356 | extracted | 0.233 ns at ss_cold (stretch missed by 0.117 ns at ss_cold) |
+| trim_step (mV) | 2 to 3 | 2.54 to 2.58 | 2.57 to 2.61 | 2.61 to 2.64 | extracted | 0.36 mV at ff_hot |
+| trim_range (sigma) | ≥ 4 | 5.73 to 6.34 | 6.25 to 7.18 | 5.49 to 5.91 | extracted | 1.49 sigma at ff_hot |
+| calibration (steps), 3 samples | ≤ 1 | 0.09 to 0.50 | 0.22 to 0.51 | 0.03 to 0.37 | extracted | 0.49 step at ss_cold |
+| bias_startup (ns), 1 µs and 100 µs ramps | ≤ 2000 | 513 | 1073 | 268 | schematic | 927 ns at ss_cold |
+| trim_reference_stability (deg) | ≥ 60 | 82.4 | 81.4 | 83.0 | schematic | 21.4° at ss_cold |
+| converter_codes_tt, converter_codes | ≥ 16 | CONVCODES | | | schematic, drawn wiring | |
+| converter_monotonic_tt, converter_monotonic | ≤ 0 | CONVMONO | | | schematic, drawn wiring | |
+| power (mW) | ≤ 40 at tt | CONVPOWER | | | schematic, drawn wiring | |
+| yield, sndr, model_agreement | | not built | | | | |
+| logic_bench, logic_reset, flow rows | | not built | | | | |
+
+The same chain and resolve benches on the schematic comparator without its wiring (`signoff sim --schematic`) give 30.55, 31.99 and 29.07 dB, 1177, 956 and 1409 MHz, and 0.306, 0.438 and 0.243 ns at tt, ss_cold and ff_hot, so the drawn wiring costs the chain 9 to 14% of its bandwidth and the latch about half again its decision time.
 
 The design review's tests are the project's own rows in signoff/levcal4.toml.
 
-| Project row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| converter_hops, codes read wrong | 0 | 0 | 0 | 0 | converter |
-| latch_decisions, against the chain output (comparators 1, 8, 12 to 15) | 0 | 0 of 744 | 0 of 743 | 0 of 744 | converter |
-| latch_memory (mV), comparator 12 after a run of 0s, a run of 1s and one decision of 1 | ≤ 0.625 | 0.0010 | 0.0009 | 0.0009 | memory |
-| calibration_1010 (steps), nominal comparator, 1010 line during calibration | ≤ 1 | 0.48 | 0.46 | 0.48 | calibrate_1010 |
-| calibration_pam4 (steps), nominal comparator, PAM4 line during calibration | ≤ 1 | 0.48 | | | calibrate_pam4 |
-| input_bandwidth (GHz), comparators 1 and 15, INP at 1.05, 1.25, 1.45 V | ≥ 2 | 6.13 to 10.5 | 2.63 to 10.3 | 8.53 to 10.9 | input_ac |
-| input_delay_spread (ps), mean INP and INN path delay at each comparator's crossing | ≤ 5 | **14.3** | **21.5** | **12.9** | input_ac, open |
-| dda_linear_range, comparators 1 and 15 | ≥ 0.8 | 0.835 to 0.840 | 0.820 to 0.822 | 0.845 to 0.849 | dda_range |
-| bias_startup_current (µA), preamplifier tail copy | ≥ 50 | 109.4 | 70.8 | 169.8 | startup |
-| reference_startup_current (µA), DDA tail copy | ≥ 40 | 77.7 | 72.3 | 85.9 | startup |
-| trim_ref_saturation (mV) | ≥ 50 | 142 | 112 | 87 | trim_ref_op |
-| trim_map_target (mV) | 30 to 45 | 38.5 | | | trim_map |
-| trim_map_others (mV) | ≤ 1.25 | 0.004 | | | trim_map |
-| latch_clock_skew (ps) | ≤ 5 | 0.90 | 0.90 | 0.95 | clock_tree |
-| therm_hold_window (ps) | ≥ 100 | 343 | 534 | 263 | clock_tree |
-| gate_settle_cal (ns), signal gates on their taps after CAL rises | ≤ 80 | 0.86 | 1.48 | 0.63 | cal_settle |
-| gate_settle_done (ns), signal gates back on the line after CAL falls | ≤ 80 | 1.59 | 1.22 | 1.60 | cal_settle |
+| Project row | Limit | tt | ss_cold | ff_hot | Netlist | Bench |
+|---|---|---|---|---|---|---|
+| converter_hops, codes read wrong | 0 | CONVHOPS | | | schematic, drawn wiring | converter |
+| latch_decisions, against the chain output (comparators 1, 8, 12 to 15) | 0 | CONVDEC | | | schematic, drawn wiring | converter |
+| latch_memory (mV), comparator 12 after a run of 0s, a run of 1s and one decision of 1 | ≤ 0.625 | 0.199 | 0.001 | 0.199 | extracted | memory |
+| calibration_1010 (steps), nominal comparator, 1010 line during calibration | ≤ 1 | 0.50 | 0.44 | 0.48 | extracted | calibrate_1010 |
+| calibration_pam4 (steps), nominal comparator, PAM4 line during calibration | ≤ 1 | 0.50 | | | extracted | calibrate_pam4 |
+| input_bandwidth (GHz), comparators 1 and 15, INP at 1.05, 1.25, 1.45 V | ≥ 2 | 6.53 to 11.3 | 2.91 to 11.2 | 8.96 to 11.7 | schematic input stage | input_ac |
+| input_delay_spread (ps), mean INP and INN path delay at each comparator's crossing | ≤ 5 | **13.2** | **19.5** | **12.0** | schematic input stage | input_ac, open |
+| dda_linear_range, comparators 1 and 15 | ≥ 0.8 | 0.833 to 0.839 | 0.815 to 0.819 | 0.844 to 0.849 | schematic, drawn wiring | dda_range |
+| bias_startup_current (µA), preamplifier tail copy | ≥ 50 | 109.4 | 70.8 | 169.8 | schematic | startup |
+| reference_startup_current (µA), DDA tail copy | ≥ 40 | 77.7 | 72.3 | 85.9 | schematic | startup |
+| trim_ref_saturation (mV), bias, trim reference and a trim DAC's unit bias | ≥ 50 | 142 | 112 | 87 | schematic | trim_ref_op |
+| trim_map_target (mV) | 30 to 45 | 41.1 | | | schematic, drawn wiring | trim_map |
+| trim_map_others (mV) | ≤ 1.25 | 0.058 | | | schematic, drawn wiring | trim_map |
+| latch_clock_skew (ps) | ≤ 5 | 0.90 | 0.90 | 0.98 | schematic | clock_tree |
+| therm_hold_window (ps) | ≥ 100 | 352 | 551 | 271 | schematic | clock_tree |
+| gate_settle_cal (ns), signal gates on their taps after CAL rises | ≤ 80 | CSCAL | | | extracted | cal_settle |
+| gate_settle_done (ns), signal gates back on the line after CAL falls | ≤ 80 | CSDONE | | | extracted | cal_settle |
 
-The calibrate bench calibrates comparator 1 of three mismatch samples a corner through levcal4_cal, with the line idle, and then measures its threshold in normal operation. The trim DAC's centring unit shifts the threshold by half a step while CAL is high, so the residuals fall on both sides of zero.
+The calibrate bench calibrates comparator 1 of three mismatch samples a corner through levcal4_cal, with the line idle, and then measures its threshold in normal operation. The trim DAC's centring unit shifts the threshold by half a step while CAL is high, so the residuals fall on both sides of zero. The two live-line benches calibrate the nominal comparator while the line carries a ±400 mV 1010 pattern in step with CLK (logic clocked from CLKDIV) or random PAM4 symbols. The first drawing of the input switch put 16 fF between INP and GATEP, which carried the 1010 line onto the held gate and made that calibration fail at ss_cold; the redrawn switch has 1.8 fF (doc/failures/comparator_layout.md).
 
-| Corner | Codes | Residual (mV) | Residual (steps) |
-|---|---|---|---|
-| tt | 12, 11, 17 | +0.02, -0.62, +0.27 | 0.01, 0.27, 0.10 |
-| ss_cold | 12, 11, 17 | -0.29, -0.58, -1.01 | 0.12, 0.27, 0.40 |
-| ff_hot | 12, 11, 16 | +0.11, -0.37, -1.15 | 0.04, 0.14, 0.43 |
+Two circuit faults are planted by signoff/levcal4.toml (doc/failures/faults.md): the trim DAC's eight- and sixteen-unit sources with swapped drains, caught by trim_map_target, and a DDA degeneration resistor a tenth of its length, caught by dda_linear_range. signoff/comparator.toml plants the StrongARM's inputs crossed in the layout's wiring table, caught by LVS. All three were caught in the CI run.
 
-The two live-line benches calibrate the nominal comparator while the line carries a ±400 mV 1010 pattern in step with CLK (logic clocked from CLKDIV) or random PAM4 symbols. With an idle line the same comparator ends at code 16 at every corner (+1.17, +1.08 and +1.26 mV). The 1010 line also ends it at code 16 at every corner (+1.17, +1.08 and +1.26 mV), and the PAM4 line at tt (+1.17 mV). The input switch's n-well is held on VDD through a 20 µm PMOS while CAL is high; with the 4 µm tie of the previous version each line edge moved the well and the held gate (22 to 25 mV on gate A at ss_cold), and the 1010 line ended at code 17 there, 1.47 steps off (doc/failures/calibrate.md). The live-line cases run at a largest step of 100 ps, where their codes and residuals agree with a 20 ps run; at the idle case's 200 ps the 1010 line ended one code low at tt and ff_hot (doc/convergence.md).
+### The drawn comparator
 
-Two circuit faults are planted by the sign-off run (doc/failures/faults.md): the trim DAC's eight- and sixteen-unit sources with swapped drains, caught by trim_map_target, and a DDA degeneration resistor a tenth of its length, caught by dda_linear_range. Both were caught in the CI run.
+The comparator is drawn by layout/comparator.py and the block modules beside it, from the kit's layers, and measures 147.67 by 93.47 µm (13,802 µm²). signoff/comparator.toml checks it with Magic's full DRC rules and the kit's KLayout deck (no violation), netgen LVS against circuits/comparator.spice (match) and the chain gain on its extracted netlist (30.54, 32.13 and 29.01 dB, with the termination, ladder, bias and trim reference from their schematics). doc/datasheet.md describes its floorplan and matching and gives an estimate of the macro's area (about 0.31 mm²), and doc/comparator_layout.png shows it.
 
-### Run time
+Drawing the comparator found four faults that the schematic hid, each mended before this run (doc/failures/comparator_layout.md): the finger widths of the preamplifier and DDA devices put them in other model bins and cost 2 to 4 dB of chain gain, the input switch's source and drain wiring coupled the line onto the held gate, the latch slowed enough to leave a near-threshold decision unresolved, and the memory bench read its coarse threshold one level late.
 
-The CI run took 30.2 minutes on eight cores and 8,061 CPU-seconds in all (7,952 user and 109 system, of `.ci/run`, measured with `/usr/bin/time`), with nothing else running on the machine. The table gives each bench's wall time a run in that CI run, from the times of its run folder's files. signoff ran up to eight single-threaded runs at once on eight cores, and the trim bench runs two ngspice workers of its own, so the wall time of a single-threaded run is an upper bound on its CPU, and trim's CPU can be up to twice its wall time. The calibrate benches print their own CPU.
-
-| Bench | Runs | Time a run (s) | Sum (s) |
-|---|---|---|---|
-| converter (ramp, code hops, latch decisions, power) | 3 | 1464 to 1575 | 4544 |
-| calibrate (idle line, three samples) | 9 | 88 to 113 CPU | 908 CPU |
-| calibrate_1010 | 3 | 263 to 296 CPU | 843 CPU |
-| calibrate_pam4 | 1 | 136 CPU | 136 CPU |
-| trim (40 seeds, two workers) | 3 | 159 to 179 | 513 |
-| memory | 3 | 111 to 127 | 360 |
-| clock_tree | 3 | 46 to 57 | 154 |
-| cal_settle | 3 | 34 to 42 | 112 |
-| input_ac | 3 | 11 to 23 | 48 |
-| trim_map | 1 | 39 | 39 |
-| resolve | 3 | 11 to 13 | 37 |
-| dda_range, startup, trim_ref_ac, chain_ac, trim_ref_op | 15 | 0 to 7 | 57 |
-| planted faults (trim_map once, dda_range three times) | 2 | 8 and 40 | 48 wall |
-
-The runs that exist take 8,061 CPU-seconds of the 12,600 s budget of the whole sign-off, which leaves 4,539 s for the model (up to 900 s), the agreement run (up to 1,200 s), the logic bench, the flow, the layout's checks, the extracted netlist in the comparator's benches and their faults. The converter's three runs are 56% of the run and the four calibrate benches 23%. The CI run of 471c43f read 10,810 CPU-seconds with a finer converter run and two calibrate decks beside it at low priority; its converter runs took 2109 to 2263 s, against 1464 to 1575 s here for a transient 5% shorter (the 20 ns before the ramp is now 6 ns, doc/convergence.md), so we take most of the difference to be the load that the other runs put on the shared cores; that share was not measured on its own. We measured where the converter deck's time goes (doc/convergence.md): KLU cut it by 2.7 times at equal waveforms, trtol=1 is the cheapest setting that gets the latch decisions right (a 10 ps largest step costs 1.37 times as much), and the code hops ride on the ramp's transient.
-
-What is not met or not built yet is listed in `signoff/pending`, which CI prints. The run ended SIGNOFF OPEN: every row of the tables above is met except input_delay_spread, which stands in the open list with the rows of parts not built yet.
+The converter on fifteen drawn comparators (`make drawn-converter DRAWN_CORNERS=tt`, and ss_cold and ff_hot likewise, outside CI on commit a78257c, whose layout is that of the CI run) read DRAWNCONV.
 
 ## Tools
 

@@ -12,6 +12,19 @@ Later changes touched the netlists of these records: the calibration switch move
 
 The sign-off settings were run with `signoff sim signoff/levcal4.toml BENCH --corner CORNER`. CPU is the user and system time of the ngspice process, read every 5 s while it ran, with four of these runs and up to four others sharing the eight cores, so it is a few percent high against an idle machine.
 
+## On the drawn comparator
+
+Once the comparator was drawn, the latch-deciding benches that simulate its extracted netlist were run again at their finer settings on the layout of the CI run (`make convergence CONVERGENCE="resolve memory cal_settle" CORNERS=tt,ss_cold,ff_hot JOBS=2`, and cal_settle again with `JOBS=3` after its step changed). The sign-off figures are those of the CI run.
+
+| Bench | Figure | Corner | Sign-off settings | Finer settings |
+|---|---|---|---|---|
+| resolve (5 / 2.5 ps) | decision time (ns) | tt, ss_cold, ff_hot | 0.45294, 0.66685, 0.35590 | 0.45280, 0.66678, 0.35576 |
+| memory (10 / 5 ps) | spread (mV) | tt, ss_cold, ff_hot | 0.1991, 0.0008, 0.1993 | 0.1991, 0.0008, 0.1992 |
+| cal_settle (10 / 5 ps) | gate settling after CAL rises (ns) | tt, ss_cold, ff_hot | 1.0411, 1.8105, 0.75165 | 1.04112, 1.8105, 0.75163 |
+| cal_settle | gate settling after CAL falls (ns) | tt, ss_cold, ff_hot | 1.2969, 0.8816, 1.3984 | 1.2970, 0.8817, 1.3983 |
+
+On the extracted comparator the gate settling bench stopped at 20 ps at all three corners with "Timestep too small" at 131 ns, as CAL falls, so its sign-off step is now 10 ps and its finer run 5 ps. Every other figure moves by far less than its margin. The memory thresholds lie on the staircase's 0.1 mV grid, and the finer run moved one threshold at ff_hot by one grid step without changing the spread. A finer run of the live-line calibrate bench at ss_cold on the drawn comparator (20 ps) did not finish within 30 minutes beside other runs; it was started again with a longer limit, and its result is recorded below when it ends. The calibrate benches' earlier finer runs were made on the schematic comparator.
+
 ## On the netlist of e528508
 
 After the input switch's well ties were widened to 20 µm, the finer runs of the short latch-deciding benches were repeated at every corner on the netlist of the CI run of e528508 (`make convergence CONVERGENCE=memory CORNERS=tt,ss_cold,ff_hot JOBS=3` and `make convergence CONVERGENCE="resolve clock_tree cal_settle" CORNERS=tt,ss_cold,ff_hot JOBS=2`, with the converter's finer runs beside them). The sign-off figures are those of that CI run.

@@ -39,6 +39,21 @@ The crossings were run twice, input_ac, cal_settle and calibrate_1010 once more 
 | input_ac, cal_settle (third pass) | the three crossings | `make crossings CROSSINGS="input_ac cal_settle" JOBS=3` |
 | calibrate_1010 | the three crossings | `make crossings CROSSINGS=calibrate_1010 JOBS=3` |
 
+## The drawn comparator
+
+After the comparator was drawn, the benches that hold its extracted netlist to the specification, and the trim bench, ran once more at the three crossings on the layout of the CI run (`make crossings CROSSINGS="chain_ac resolve" JOBS=3`, and `make crossings CROSSINGS=trim CROSSING_CORNERS=ff_hot_1v62,ss_cold_rc_low,ff_hot_rc_high JOBS=1` at low priority beside the CI run, 1,871 CPU-s for the three). Every row is met.
+
+| Bench | Row and limit | ff_hot_1v62 | ss_cold_rc_low | ff_hot_rc_high |
+|---|---|---|---|---|
+| chain_ac | chain_gain ≥ 26 dB | 26.85 | 29.57 | 31.79 |
+| | chain_bandwidth ≥ 500 MHz | 1070 | 1131 | 1045 |
+| | chain_peaking ≤ 1 dB | 0 | 0 | 0.089 |
+| resolve | resolve_time ≤ 0.9 ns (stretch 0.55) | 0.462 | 0.666 | 0.356 |
+| trim | trim_step 2 to 3 mV | 2.67 to 2.71 | 2.61 to 2.65 | 2.38 to 2.43 |
+| | trim_range ≥ 4 sigma | 5.57 to 6.06 | 6.01 to 6.80 | 5.37 to 5.84 |
+
+The stretch decision time (0.55 ns) is missed at ss_cold_rc_low, as at ss_cold. The tables below are from the schematic comparator before it was drawn.
+
 ## Results
 
 CPU is the sum over the corners of the run.

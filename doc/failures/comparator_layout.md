@@ -22,6 +22,14 @@ Each regenerative node of the StrongARM carries about 8.8 fF of wiring in the la
 
 The memory bench took the level that made the first 1 at 0.5 ns before the output rose. With the slower drawn latch that instant fell after the next level change, so the fine staircase was centred 1 mV too high and started past the threshold. The bench now reads the level at the latch clock edge that made the first 1.
 
+## The gate settling bench stopped on the extracted comparator
+
+At its 20 ps step the gate settling bench stopped at all three corners with "Timestep too small" at 131 ns, as CAL falls, once the comparator was extracted (CI run of e6c7864). Its step is now 10 ps, where it runs at every corner, and a 5 ps run gives the same settling times within 0.03 ps (doc/convergence.md).
+
+## The converter's wiring loads
+
+The converter keeps the schematic comparator for its CPU, with the drawn wiring as loads on the comparator's inner nets. With each net's whole extracted wiring capacitance as a load to VSS, the CI run of e6c7864 read 5 and 4 code-hop errors at tt and ff_hot and one decision against the chain at tt, while the converter on fifteen extracted comparators read no hop error and no decision against the chain at tt and ss_cold (`make drawn-converter`). A lumped total counts coupling to nets that move with the net as load, which the extracted netlist does not. The loads are now each net's capacitance to the supplies and static nets plus twice its coupling to the other side of its pair. With them the converter reads no hop error at tt and ff_hot, and one decision against the chain at ff_hot, which stands in the open list (`signoff sim -j 2 signoff/levcal4.toml converter --corner tt,ff_hot`).
+
 ## Notes from the drawing
 
 Magic reads a res_high_po body as the drawn length between its contact slots, so the strips are drawn at the schematic's l (a body drawn 0.16 µm short read back 10.36 µm for 10.52). A dummy transistor is dropped by LVS only with its gate, source and drain all on one supply, so every dummy gate is tied to VSS.
