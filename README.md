@@ -22,9 +22,9 @@ levcal4 is a self-calibrating 4-bit, 500 MS/s flash ADC hard macro on SKY130 for
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` on a fresh clone of commit CICOMMIT (`signoff run` of signoff/comparator.toml and signoff/levcal4.toml, 2026-12-21), run under `env -i` with only the standard system directories on PATH, an empty HOME and PDK_ROOT, where python3 is Debian's 3.13. signoff/comparator.toml ended SIGNOFF PASS and signoff/levcal4.toml SIGNOFF OPEN, with 87 tests passed. A range is the spread over comparators, samples or ramps at that corner, and the margin is taken at the worst corner. Every bench whose figure rests on a latch decision runs at a time step shown to converge against a finer run on the same netlist (doc/convergence.md, `make convergence`). The benches were also run once at the corner crossings that the ranges allow, outside CI (doc/crossings.md, `make crossings`).
+Every figure below comes from the CI run of `.ci/run` on a fresh clone of commit 83c18ce (`signoff run` of signoff/comparator.toml and signoff/levcal4.toml, 2026-12-21), run under `env -i` with only the standard system directories on PATH, an empty HOME and PDK_ROOT, where python3 is Debian's 3.13. signoff/comparator.toml ended SIGNOFF PASS and signoff/levcal4.toml SIGNOFF OPEN, with 87 tests passed. A range is the spread over comparators, samples or ramps at that corner, and the margin is taken at the worst corner. Every bench whose figure rests on a latch decision runs at a time step shown to converge against a finer run on the same netlist (doc/convergence.md, `make convergence`). The benches were also run once at the corner crossings that the ranges allow, outside CI (doc/crossings.md, `make crossings`).
 
-The comparator is drawn (below). Every bench that instantiates it simulates its extracted netlist (capacitance only): chain_ac, resolve, trim, calibrate, calibrate_1010, calibrate_pam4, memory and cal_settle. The converter, trim_map and dda_range run the schematic comparator with the drawn wiring as loads (comparator_estimated in circuits/comparator_array.spice), because fifteen extracted comparators take about 1.75 times the converter's CPU and the sum would leave the 12,600 CPU-second budget, and because the two circuit faults patch the schematic. The other blocks are schematics with junction areas and estimated wire loads. The converter on fifteen drawn comparators was run outside CI (`make drawn-converter`, below).
+The comparator is drawn (below). Every bench that instantiates it simulates its extracted netlist (capacitance only): chain_ac, resolve, trim, calibrate, calibrate_1010, calibrate_pam4, memory and cal_settle. The converter, trim_map and dda_range run the schematic comparator with the drawn wiring as loads (comparator_estimated in circuits/comparator_array.spice), because fifteen extracted comparators take 1.7 to 2.1 times the converter's CPU and the sum would leave the 12,600 CPU-second budget, and because the two circuit faults patch the schematic. The other blocks are schematics with junction areas and estimated wire loads. The converter on fifteen drawn comparators was run outside CI (`make drawn-converter`, below).
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Worst margin |
 |---|---|---|---|---|---|---|
@@ -37,9 +37,9 @@ The comparator is drawn (below). Every bench that instantiates it simulates its 
 | calibration (steps), 3 samples | ≤ 1 | 0.09 to 0.50 | 0.22 to 0.51 | 0.03 to 0.37 | extracted | 0.49 step at ss_cold |
 | bias_startup (ns), 1 µs and 100 µs ramps | ≤ 2000 | 513 | 1073 | 268 | schematic | 927 ns at ss_cold |
 | trim_reference_stability (deg) | ≥ 60 | 82.4 | 81.4 | 83.0 | schematic | 21.4° at ss_cold |
-| converter_codes_tt, converter_codes | ≥ 16 | CONVCODES | | | schematic, drawn wiring | |
-| converter_monotonic_tt, converter_monotonic | ≤ 0 | CONVMONO | | | schematic, drawn wiring | |
-| power (mW) | ≤ 40 at tt | CONVPOWER | | | schematic, drawn wiring | |
+| converter_codes_tt, converter_codes | ≥ 16 | 16 | 16 | 16 | schematic, drawn wiring | met |
+| converter_monotonic_tt, converter_monotonic | ≤ 0 | 0 | 0 | 0 | schematic, drawn wiring | met |
+| power (mW) | ≤ 40 at tt | 32.8 | | | schematic, drawn wiring | 7.2 mW |
 | yield, sndr, model_agreement | | not built | | | | |
 | logic_bench, logic_reset, flow rows | | not built | | | | |
 
@@ -49,8 +49,8 @@ The design review's tests are the project's own rows in signoff/levcal4.toml.
 
 | Project row | Limit | tt | ss_cold | ff_hot | Netlist | Bench |
 |---|---|---|---|---|---|---|
-| converter_hops, codes read wrong | 0 | CONVHOPS | | | schematic, drawn wiring | converter |
-| latch_decisions, against the chain output (comparators 1, 8, 12 to 15) | 0 | CONVDEC | | | schematic, drawn wiring | converter |
+| converter_hops, codes read wrong | 0 | 0 | 0 | 0 | schematic, drawn wiring | converter |
+| latch_decisions, against the chain output (comparators 1, 8, 12 to 15) | 0 | 0 of 743 | 0 of 744 | **1 of 744** | schematic, drawn wiring | converter, open |
 | latch_memory (mV), comparator 12 after a run of 0s, a run of 1s and one decision of 1 | ≤ 0.625 | 0.199 | 0.001 | 0.199 | extracted | memory |
 | calibration_1010 (steps), nominal comparator, 1010 line during calibration | ≤ 1 | 0.50 | 0.44 | 0.48 | extracted | calibrate_1010 |
 | calibration_pam4 (steps), nominal comparator, PAM4 line during calibration | ≤ 1 | 0.50 | | | extracted | calibrate_pam4 |
@@ -61,15 +61,42 @@ The design review's tests are the project's own rows in signoff/levcal4.toml.
 | reference_startup_current (µA), DDA tail copy | ≥ 40 | 77.7 | 72.3 | 85.9 | schematic | startup |
 | trim_ref_saturation (mV), bias, trim reference and a trim DAC's unit bias | ≥ 50 | 142 | 112 | 87 | schematic | trim_ref_op |
 | trim_map_target (mV) | 30 to 45 | 41.1 | | | schematic, drawn wiring | trim_map |
-| trim_map_others (mV) | ≤ 1.25 | 0.058 | | | schematic, drawn wiring | trim_map |
+| trim_map_others (mV) | ≤ 1.25 | 0.055 | | | schematic, drawn wiring | trim_map |
 | latch_clock_skew (ps) | ≤ 5 | 0.90 | 0.90 | 0.98 | schematic | clock_tree |
 | therm_hold_window (ps) | ≥ 100 | 352 | 551 | 271 | schematic | clock_tree |
-| gate_settle_cal (ns), signal gates on their taps after CAL rises | ≤ 80 | CSCAL | | | extracted | cal_settle |
-| gate_settle_done (ns), signal gates back on the line after CAL falls | ≤ 80 | CSDONE | | | extracted | cal_settle |
+| gate_settle_cal (ns), signal gates on their taps after CAL rises | ≤ 80 | 1.04 | 1.81 | 0.75 | extracted | cal_settle |
+| gate_settle_done (ns), signal gates back on the line after CAL falls | ≤ 80 | 1.30 | 0.88 | 1.40 | extracted | cal_settle |
 
 The calibrate bench calibrates comparator 1 of three mismatch samples a corner through levcal4_cal, with the line idle, and then measures its threshold in normal operation. The trim DAC's centring unit shifts the threshold by half a step while CAL is high, so the residuals fall on both sides of zero. The two live-line benches calibrate the nominal comparator while the line carries a ±400 mV 1010 pattern in step with CLK (logic clocked from CLKDIV) or random PAM4 symbols. The first drawing of the input switch put 16 fF between INP and GATEP, which carried the 1010 line onto the held gate and made that calibration fail at ss_cold; the redrawn switch has 1.8 fF (doc/failures/comparator_layout.md).
 
 Two circuit faults are planted by signoff/levcal4.toml (doc/failures/faults.md): the trim DAC's eight- and sixteen-unit sources with swapped drains, caught by trim_map_target, and a DDA degeneration resistor a tenth of its length, caught by dda_linear_range. signoff/comparator.toml plants the StrongARM's inputs crossed in the layout's wiring table, caught by LVS. All three were caught in the CI run.
+
+The idle calibration ended at codes 14, 13, 19 (tt), 13, 13, 19 (ss_cold) and 14, 13, 19 (ff_hot), with local steps of 2.46 to 2.78 mV around the final codes. The sign-off converter's one decision against the chain at ff_hot (comparator 15) came 1.1 ns after the full-scale hop to +359 mV, when the chain output was still crossing zero at the latch edge. The latch decided 1 and the code was right, but the row counts it, and it stands in the open list.
+
+### Run time
+
+The CI run took 30.5 minutes on eight cores and 9,377 CPU-seconds in all (9,230 user and 147 system, of `.ci/run`, measured with `/usr/bin/time`). For its first 20 minutes two other single-threaded simulations shared the machine (the drawn converter at ff_hot and a finer calibrate run), which lengthens the wall times below but not the CPU sum. The table gives each bench's wall time a run from the times of its run folder's files. signoff ran up to eight single-threaded runs at once, and the trim bench runs two ngspice workers of its own, so the wall time of a single-threaded run is an upper bound on its CPU, and trim's CPU can be up to twice its wall time. The calibrate benches print their own CPU.
+
+| Bench | Netlist | Runs | Time a run (s) | Sum (s) |
+|---|---|---|---|---|
+| converter (ramp, code hops, latch decisions, power) | schematic, drawn wiring | 3 | 1303 to 1364 | 4016 |
+| calibrate (idle line, three samples) | extracted | 9 | 155 to 181 CPU | 1518 CPU |
+| calibrate_1010 | extracted | 3 | 371 to 375 CPU | 1117 CPU |
+| calibrate_pam4 | extracted | 1 | 189 CPU | 189 CPU |
+| trim (40 seeds, two workers) | extracted | 3 | 398 to 462 | 1302 |
+| memory | extracted | 3 | 117 to 155 | 395 |
+| cal_settle | extracted | 3 | 95 to 104 | 301 |
+| clock_tree | schematic | 3 | 37 to 40 | 114 |
+| resolve | extracted | 3 | 17 to 26 | 69 |
+| trim_map | schematic, drawn wiring | 1 | 28 | 28 |
+| input_ac | schematic | 3 | 4 to 10 | 20 |
+| dda_range, startup, trim_ref_ac, chain_ac, trim_ref_op | | 15 | 1 to 12 | 65 |
+| planted circuit faults (trim_map once, dda_range three times) | | 2 | 21 and 4 | 25 wall |
+| signoff/comparator.toml (DRC, LVS, extraction, chain_ac at three corners, layout fault) | extracted | 1 | 11 | 11 wall |
+
+Against the CI run of e528508 (8,061 CPU-s), the drawn comparator adds about 1,300 CPU-s: the calibrate benches take 1.3 to 1.7 times their CPU on the extracted netlist, the trim bench about 2.5 times its wall time, the gate settling bench about 2.7 times (its step is now 10 ps, because it stopped at 20 ps on the extracted netlist), and the layout's own checks take about 11 s. The converter on fifteen extracted comparators takes 2,338 to 2,794 CPU-s a corner (`make drawn-converter`), 1.7 to 2.1 times the schematic's, which would put the run at about 13,200 s, over the 12,600 s budget, so the converter keeps the schematic comparator with the drawn wiring as loads. The 9,377 s leave 3,223 s for the model (up to 900 s), the agreement run (up to 1,200 s), the logic bench, the flow and their faults.
+
+What is not met or not built yet is listed in `signoff/pending`, which CI prints. signoff/levcal4.toml ended SIGNOFF OPEN: every row of the tables above is met except input_delay_spread and latch_decisions (at ff_hot), which stand in the open list with the rows of parts not built yet and the drawn converter's hop codes at ff_hot.
 
 ### The drawn comparator
 
@@ -77,7 +104,15 @@ The comparator is drawn by layout/comparator.py and the block modules beside it,
 
 Drawing the comparator found four faults that the schematic hid, each mended before this run (doc/failures/comparator_layout.md): the finger widths of the preamplifier and DDA devices put them in other model bins and cost 2 to 4 dB of chain gain, the input switch's source and drain wiring coupled the line onto the held gate, the latch slowed enough to leave a near-threshold decision unresolved, and the memory bench read its coarse threshold one level late.
 
-The converter on fifteen drawn comparators (`make drawn-converter DRAWN_CORNERS=tt`, and ss_cold and ff_hot likewise, outside CI on commit a78257c, whose layout is that of the CI run) read DRAWNCONV.
+The converter on fifteen drawn comparators was run outside CI (`make drawn-converter DRAWN_CORNERS=tt`, and ss_cold and ff_hot likewise, on the layout of the CI run).
+
+| Corner | Codes present | Code decreases | Hop codes wrong | Decisions against the chain | Power (mW) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 16 | 0 | 0 of 24 | 0 of 743 | 33.4 | 2,707 |
+| ss_cold | 16 | 0 | 0 of 24 | 0 of 743 | 22.4 | 2,794 |
+| ff_hot | 16 | 0 | **3 of 24** | 0 of 744 | 51.2 | 2,338 |
+
+At ff_hot the low termination resistors shrink the pin swing by about 4%, so three hops land 8 to 15 mV from a threshold, and 1.1 ns after a full-scale hop the drawn chain has not settled that far. This stands in the open list (drawn_converter_hops), with the sign-off converter's one decision against the chain at ff_hot.
 
 ## Tools
 

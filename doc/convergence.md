@@ -14,7 +14,7 @@ The sign-off settings were run with `signoff sim signoff/levcal4.toml BENCH --co
 
 ## On the drawn comparator
 
-Once the comparator was drawn, the latch-deciding benches that simulate its extracted netlist were run again at their finer settings on the layout of the CI run (`make convergence CONVERGENCE="resolve memory cal_settle" CORNERS=tt,ss_cold,ff_hot JOBS=2`, and cal_settle again with `JOBS=3` after its step changed). The sign-off figures are those of the CI run.
+Once the comparator was drawn, the latch-deciding benches that simulate its extracted netlist were run again at their finer settings on the layout of the CI run of 83c18ce (`make convergence CONVERGENCE="resolve memory cal_settle" CORNERS=tt,ss_cold,ff_hot JOBS=2`, and cal_settle again with `JOBS=3` after its step changed). The sign-off figures are those of the CI run.
 
 | Bench | Figure | Corner | Sign-off settings | Finer settings |
 |---|---|---|---|---|
@@ -23,7 +23,7 @@ Once the comparator was drawn, the latch-deciding benches that simulate its extr
 | cal_settle (10 / 5 ps) | gate settling after CAL rises (ns) | tt, ss_cold, ff_hot | 1.0411, 1.8105, 0.75165 | 1.04112, 1.8105, 0.75163 |
 | cal_settle | gate settling after CAL falls (ns) | tt, ss_cold, ff_hot | 1.2969, 0.8816, 1.3984 | 1.2970, 0.8817, 1.3983 |
 
-On the extracted comparator the gate settling bench stopped at 20 ps at all three corners with "Timestep too small" at 131 ns, as CAL falls, so its sign-off step is now 10 ps and its finer run 5 ps. Every other figure moves by far less than its margin. The memory thresholds lie on the staircase's 0.1 mV grid, and the finer run moved one threshold at ff_hot by one grid step without changing the spread. A finer run of the live-line calibrate bench at ss_cold on the drawn comparator (20 ps) did not finish within 30 minutes beside other runs; it was started again with a longer limit, and its result is recorded below when it ends. The calibrate benches' earlier finer runs were made on the schematic comparator.
+On the extracted comparator the gate settling bench stopped at 20 ps at all three corners with "Timestep too small" at 131 ns, as CAL falls, so its sign-off step is now 10 ps and its finer run 5 ps. Every other figure moves by far less than its margin. The memory thresholds lie on the staircase's 0.1 mV grid, and the finer run moved one threshold at ff_hot by one grid step without changing the spread. The live-line calibrate bench at ss_cold on the drawn comparator at 20 ps (`make convergence CONVERGENCE=calibrate_1010 CORNERS=ss_cold JOBS=1`, 617 CPU-s in the simulators; a first attempt beside other runs hit the 30-minute limit, so the finer calibrate entries of runs/convergence.toml now allow 120 minutes) ended at code 15, -1.127 mV, 0.438 steps, as the sign-off run at 100 ps in the CI run of 83c18ce (code 15, -1.127 mV, 0.438 steps). The idle and PAM4 calibrate cases were not run again at a finer step on the drawn comparator; their earlier finer runs were made on the schematic comparator.
 
 ## On the netlist of e528508
 

@@ -66,10 +66,10 @@ The macro is not drawn yet. An estimate of its area stacks the fifteen comparato
 
 The input may carry data while CAL is high. A reset on a live link trims each comparator to its own offset, because the input switches are open and the signal gates sit on the comparator's own taps (the calibrate bench ends the nominal comparator within about half a trim step with a 1010 pattern on the line at every corner, and with random PAM4 symbols at tt). VRT and VRB must be 1.45 V and 1.05 V from a low-impedance reference.
 
-The comparators do not see the input at the same instant. The mean of a comparator's INP and INN path delays at its own crossing varies by 14.3 ps over the fifteen comparators at tt and by 21.5 ps at ss_cold, longest at the ends of the input line, against the 5 ps that the design allows. About 12 ps of it comes from the comparators' places on the input line and the rest from the input PMOS near its threshold at 1.05 V, slow and cold. On a near-Nyquist input this moves the outer thresholds by several millivolts, so it is listed as open.
+The comparators do not see the input at the same instant. The mean of a comparator's INP and INN path delays at its own crossing varies by 13.2 ps over the fifteen comparators at tt and by 19.5 ps at ss_cold, longest at the ends of the input line, against the 5 ps that the design allows. About 12 ps of it comes from the comparators' places on the input line and the rest from the input PMOS near its threshold at 1.05 V, slow and cold. These figures come from the input stage's schematic with wire estimates. On a near-Nyquist input this moves the outer thresholds by several millivolts, so it is listed as open.
 
 ## Plots
 
 ![Converter transfer on the full-scale ramp](converter_ramp.png)
 
-The plot is written by `doc/plots.py` from the waveforms of the converter bench at tt in the CI run of commit e528508 (`signoff run signoff/levcal4.toml`, 2026-12-21, schematic netlists, every trim code at 16).
+The plot is written by `doc/plots.py` from the waveforms of the converter bench at tt in the CI run of commit 83c18ce (`signoff run signoff/levcal4.toml`, 2026-12-21, schematic comparators with the drawn wiring as loads, every trim code at 16).

@@ -30,6 +30,8 @@ At its 20 ps step the gate settling bench stopped at all three corners with "Tim
 
 The converter keeps the schematic comparator for its CPU, with the drawn wiring as loads on the comparator's inner nets. With each net's whole extracted wiring capacitance as a load to VSS, the CI run of e6c7864 read 5 and 4 code-hop errors at tt and ff_hot and one decision against the chain at tt, while the converter on fifteen extracted comparators read no hop error and no decision against the chain at tt and ss_cold (`make drawn-converter`). A lumped total counts coupling to nets that move with the net as load, which the extracted netlist does not. The loads are now each net's capacitance to the supplies and static nets plus twice its coupling to the other side of its pair. With them the converter reads no hop error at tt and ff_hot, and one decision against the chain at ff_hot, which stands in the open list (`signoff sim -j 2 signoff/levcal4.toml converter --corner tt,ff_hot`).
 
+The converter on fifteen drawn comparators at ff_hot (`make drawn-converter DRAWN_CORNERS=ff_hot`, 2,338 CPU-s) reads no decision against the chain but three hop codes one code off (4, 14 and 1 for 3, 15 and 0). With the resistors low, the termination shrinks the pin swing by about 4%, so those hops land 8 to 15 mV from a threshold, and 1.1 ns after a full-scale hop the drawn chain has not settled that far. Neither this nor the decision above is mended yet. Shorter wiring from the DDA to the first preamplifier (the DDA's outputs sit on its far side, so D1P and D1N cross it) or a faster recovery of the first stages are the next steps. Both stand in the open list.
+
 ## Notes from the drawing
 
 Magic reads a res_high_po body as the drawn length between its contact slots, so the strips are drawn at the schematic's l (a body drawn 0.16 µm short read back 10.36 µm for 10.52). A dummy transistor is dropped by LVS only with its gate, source and drain all on one supply, so every dummy gate is tied to VSS.
