@@ -25,6 +25,8 @@ Once the comparator was drawn, the latch-deciding benches that simulate its extr
 
 On the extracted comparator the gate settling bench stopped at 20 ps at all three corners with "Timestep too small" at 131 ns, as CAL falls, so its sign-off step is now 10 ps and its finer run 5 ps. Every other figure moves by far less than its margin. The memory thresholds lie on the staircase's 0.1 mV grid, and the finer run moved one threshold at ff_hot by one grid step without changing the spread. The live-line calibrate bench at ss_cold on the drawn comparator at 20 ps (`make convergence CONVERGENCE=calibrate_1010 CORNERS=ss_cold JOBS=1`, 617 CPU-s in the simulators; a first attempt beside other runs hit the 30-minute limit, so the finer calibrate entries of runs/convergence.toml now allow 120 minutes) ended at code 15, -1.127 mV, 0.438 steps, as the sign-off run at 100 ps in the CI run of 83c18ce (code 15, -1.127 mV, 0.438 steps). At tt the idle case (three samples, `make convergence CONVERGENCE=calibrate CORNERS=tt JOBS=3`) ended at codes 14, 13 and 19 with +1.342, +0.220 and -0.671 mV, against +1.343, +0.222 and -0.670 mV at its sign-off step, and the PAM4 case (`make convergence CONVERGENCE=calibrate_pam4 CORNERS=tt JOBS=1`) at code 16 with +1.271 mV, as at its sign-off step. The idle and PAM4 cases were not run at a finer step at ss_cold or ff_hot on the drawn comparator.
 
+The converter runs the schematic comparators with the drawn wiring as loads. At trtol=0.5 (`make convergence CONVERGENCE=converter CORNERS=tt,ss_cold,ff_hot JOBS=3`, 1,057 to 1,114 s wall a corner) its 100 ramp codes and 24 hop codes were the same sample for sample as in the CI run of 83c18ce at every corner, with the same one decision against the chain at ff_hot (comparator 15), power within 0.004 mW and chain gains within 0.2. The make target ends in an error because `signoff sim` judges the power row at every corner it runs.
+
 The clock tree bench runs the schematic StrongARM, which doubled in size. At 2.5 ps (`make convergence CONVERGENCE=clock_tree CORNERS=tt,ss_cold,ff_hot JOBS=3`) it gave a skew of 0.915, 0.900 and 0.948 ps and a hold window of 352.21, 551.01 and 270.55 ps, against 0.898, 0.899 and 0.976 ps and 352.27, 551.06 and 270.62 ps at 5 ps in the CI run of 83c18ce.
 
 ## On the netlist of e528508
