@@ -56,7 +56,7 @@ converter: setup gds
 # The plot reads the waveforms that make converter leaves behind.
 plots: converter
 	$(VENV_PYTHON) doc/plots.py --data $(BUILD)/signoff/levcal4.sim.converter/spec/converter/tt/converter.dat \
-		--label "transistors, schematic, tt (signoff sim converter)"
+		--label "drawn wiring as loads, tt, signoff sim converter"
 
 test: setup
 	$(VENV_PYTHON) -m pytest -q tests

@@ -71,6 +71,8 @@ CUT = 0.2
 CUT_PITCH = 0.5
 SUPPLY_DROPS = 2    # met4 drops to each block's VDD rail
 STRAPS = (0.1, 0.5, 0.72)  # VSS straps between the rails, as shares of their overlap
+
+
 def snap(value):
     """Nearest point of the 5 nm grid."""
     return round(round(value / 0.005) * 0.005, 3)
