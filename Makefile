@@ -16,7 +16,7 @@ VENV_PYTHON := $(VENV)/bin/python3
 PACKAGES := numpy scipy matplotlib pytest klayout==0.30.12
 IN_VENV := env PATH="$(abspath $(VENV))/bin:$$PATH"
 
-.PHONY: setup rtl gds layout picture converter drawn-converter plots test check pending convergence crossings clean
+.PHONY: setup rtl gds layout picture converter drawn-converter plots sndr-check flow encoder-timing test check pending convergence crossings clean
 
 setup: $(VENV)/ready
 
@@ -50,13 +50,22 @@ layout: gds
 picture: $(BUILD)/layout/comparator.gds
 	$(VENV_PYTHON) layout/picture.py --gds $< --out doc/comparator_layout.png --width 1400
 
+flow: setup
+	$(IN_VENV) $(SIGNOFF) sim $(CONFIG) flow
+
+encoder-timing: setup
+	$(VENV_PYTHON) benches/encoder_timing.py --out $(BUILD)/encoder
+
 converter: setup gds
 	$(IN_VENV) $(SIGNOFF) sim $(CONFIG) converter --corner tt
 
-# The plot reads the waveforms that make converter leaves behind.
-plots: converter
-	$(VENV_PYTHON) doc/plots.py --data $(BUILD)/signoff/levcal4.sim.converter/spec/converter/tt/converter.dat \
-		--label "drawn wiring as loads, tt, signoff sim converter"
+# The datasheet's plots come from the run folders of a whole sign-off run
+# (make check), and PLOT_LABEL names that run.
+PLOT_RUN ?= $(BUILD)/signoff/levcal4/spec
+PLOT_LABEL ?= signoff run of the working tree
+
+plots: setup gds
+	$(VENV_PYTHON) doc/plots.py --run $(PLOT_RUN) --label "$(PLOT_LABEL)"
 
 test: setup
 	$(VENV_PYTHON) -m pytest -q tests
@@ -83,7 +92,7 @@ FINER_converter := s/^\.options klu trtol=1$$/.options klu trtol=0.5/
 
 # Command benches take their finer settings from their entry in
 # runs/convergence.toml, so they have no deck to make.
-COMMAND_CONVERGENCE := calibrate calibrate_1010 calibrate_pam4
+COMMAND_CONVERGENCE := calibrate calibrate_1010 calibrate_pam4 model agreement
 comma := ,
 
 build/convergence/%.sp: benches/%.sp Makefile
@@ -123,6 +132,13 @@ $(BUILD)/drawn/converter.sp: benches/converter.sp
 
 drawn-converter: setup gds $(BUILD)/drawn/comparator_array.spice $(BUILD)/drawn/converter.sp
 	$(CPU_TIME) $(IN_VENV) $(SIGNOFF) sim -j $(JOBS) runs/drawn.toml converter_drawn --corner $(DRAWN_CORNERS) --out $(BUILD)/signoff/drawn.$(subst $(comma),_,$(DRAWN_CORNERS))
+
+# The whole nominal macro on a coherent sine near Nyquist against the model's
+# nominal instance, outside CI. doc/sndr_check.md records the runs.
+SNDR_CORNERS ?= tt,ss_cold
+
+sndr-check: setup gds
+	$(CPU_TIME) $(IN_VENV) $(SIGNOFF) sim -j $(JOBS) runs/sndr.toml sine --corner $(SNDR_CORNERS) --out $(BUILD)/signoff/sndr.$(subst $(comma),_,$(SNDR_CORNERS))
 
 clean:
 	rm -rf $(BUILD)

@@ -69,5 +69,10 @@ end
 echo "gain_db = $&gain_db"
 echo "bw_mhz = $&bw_mhz"
 echo "peaking_db = $&peaking_db"
+
+* response for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata chain_ac.dat gain
 .endc
 .end

@@ -105,5 +105,10 @@ if decisions = 6
 else
   echo "only $&decisions of 6 decisions reached a valid level"
 end
+
+* waveforms for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata resolve.dat v(clk) v(out)
 .endc
 .end

@@ -9,7 +9,8 @@ come from a second reading of the plan. Findings 16 to 23 come from a
 reading of the first cut's netlists, waveforms and run times, with a few of
 its runs repeated at finer time steps, and of the change that the first cut
 brought to the plan. Finding 25 comes from the runs at the corner crossings
-that the specification's ranges allow. A test marked *pending* is listed in
+that the specification's ranges allow, and finding 26 from working the
+model's known answer through an ideal quantizer. A test marked *pending* is listed in
 ``signoff/pending`` and does not run yet.
 
 .. list-table::
@@ -97,14 +98,16 @@ that the specification's ranges allow. A test marked *pending* is listed in
      - major
      - CLKDIV from the macro, and CAL_ERROR on a stopped clock or a code
        that ends at 0 or 31.
-     - Logic-bench cases with CLKDIV held and THERM stuck at 0 and 1, and a
-       model case with a 45 mV offset, all *pending*.
+     - Logic-bench cases with CLKDIV held and THERM stuck at 0 and 1 (row
+       ``logic_bench``), and the model's case of a comparator with a 45 mV
+       offset, which ends at code 0 with CAL_ERROR (tests/test_model.py).
    * - 10
      - Code 16 sits half a step above zero, which costs 1.25 mV of the
        agreement budget if the model takes it as zero.
      - minor
      - The model uses (c-15.5) steps.
-     - ``agreement`` at typical, *pending*.
+     - ``agreement`` at typical (row ``model_agreement``), with trim codes
+       from 8 to 24, so the transitions test the step and its half.
    * - 11
      - A reset on a live link: INP reaches one gate of each pair directly
        and the other only through the cal switch and its MIM, so the votes
@@ -119,7 +122,8 @@ that the specification's ranges allow. A test marked *pending* is listed in
      - major
      - CLKDIV clocks a flag flop. The logic clears it, waits eight cycles and
        reads it through a synchronizer.
-     - Logic-bench cases at 31.25 and 15.625 MHz, *pending*.
+     - Logic-bench cases at 31.25 and 15.625 MHz in step with CLKDIV (row
+       ``logic_bench``).
    * - 13
      - The reference gates settle with a time constant of tens of ns at
        ss_cold, so the first votes of comparator 1 are taken on a moving
@@ -138,14 +142,15 @@ that the specification's ranges allow. A test marked *pending* is listed in
      - major
      - The model adds both terms, measured with the same mismatch seeds on
        comparators 1, 8 and 15.
-     - ``model`` at ss_cold, *pending*.
+     - ``model`` at every corner (row ``yield`` at ss_cold). Each instance
+       draws both terms from their spread over the seeded samples.
    * - 15
      - A DC sweep makes no latch decisions, so the agreement row compares
        the chains' zero crossings and passes by symmetry, blind to kickback.
      - major
      - A clocked transient at 500 MS/s with 2.5 mV input steps around each
        modelled transition, read from D, with its own CPU budget.
-     - ``agreement`` at typical, *pending*.
+     - ``agreement`` at typical (row ``model_agreement``).
    * - 16
      - The converter deck stepped about 85 ps across the latch clock edge
        (``tran 100p``, default truncation-error tolerance), so a StrongARM
@@ -264,3 +269,19 @@ that the specification's ranges allow. A test marked *pending* is listed in
      - Rows ``trim_step`` and ``trim_range`` at every corner, and the trim
        bench at the three crossings and at ss_cold with 1.98 V (the corner
        crossings record).
+   * - 26
+     - The plan held the model's ideal case to 6.02N + 1.76 dB, 24.84 dB at
+       -1 dBFS, within half a dB. An ideal mid-rise 4-bit quantizer on a
+       coherent sine of exactly -1 dBFS gives 24.29 dB, and its SNDR moves
+       steeply and not monotonically with amplitude (24.05 dB at -1.1 dBFS,
+       25.89 dB at -0.5 dBFS). A model that ignores the converter's gain at
+       the sine's frequency can then be off by tenths of a dB either way.
+     - major
+     - The known answer is 24.29 dB within 0.05 dB. The model carries each
+       comparator's gain at the sine's frequency from the chain's and the
+       input line's AC response, and every SNDR run states its pin
+       amplitude.
+     - The model's ideal case in tests/test_model.py, the ``sndr`` row at
+       every corner, and the transistor sine of the whole nominal macro at
+       tt and ss_cold against the model's nominal instance (``make
+       sndr-check``, doc/sndr_check.md).

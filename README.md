@@ -116,7 +116,7 @@ At ff_hot the low termination resistors shrink the pin swing by about 4%, so thr
 
 ## Tools
 
-The project needs ngspice (45), Icarus Verilog, Yosys with read_slang, Magic, Netgen and KLayout (the kit's DRC deck), the sky130A PDK under `$PDK_ROOT`, Python 3 with venv, and `signoff`, the sign-off command installed on the design machines. The Makefile builds a virtual environment under build/venv with numpy, scipy, matplotlib, pytest and the klayout module from the Python registry, and runs every Python step in it, because a stock Debian Python refuses pip into the system. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list in `signoff/pending`.
+The project needs ngspice (45), Icarus Verilog, Yosys with read_slang, Magic, Netgen and KLayout (the kit's DRC deck), OpenROAD with OpenSTA and OpenROAD-flow-scripts (under `$FLOW_HOME`, /opt/orfs/flow by default), the sky130A PDK under `$PDK_ROOT`, Python 3 with venv, and `signoff`, the sign-off command installed on the design machines. The Makefile builds a virtual environment under build/venv with numpy, scipy, matplotlib, pytest and the klayout module from the Python registry, and runs every Python step in it, because a stock Debian Python refuses pip into the system. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list in `signoff/pending`.
 
 ## Running
 
@@ -131,6 +131,12 @@ make crossings CROSSINGS="chain_ac resolve" JOBS=3
                     # benches at the corner crossings of runs/crossings.toml, outside CI
 make drawn-converter DRAWN_CORNERS=tt
                     # the converter on fifteen extracted comparators, outside CI
+make sndr-check SNDR_CORNERS=tt,ss_cold JOBS=2
+                    # the whole nominal macro on a sine near Nyquist against the model, outside CI
+make flow           # levcal4_cal through the OpenROAD flow, slow and fast corners
+make encoder-timing # OpenSTA of the encoder netlist at the slow and fast Liberty corners
+make plots PLOT_LABEL="..."
+                    # the datasheet's plots from the run folders of the last make check
 ```
 
 `make converter` prints the converter's codes present, code decreases, code-hop errors, latch decisions against the chain output, and power. `make check` is what CI runs (`.ci/run`), followed by the open items. While working on one block, `signoff sim signoff/levcal4.toml BENCH --corner tt` runs one bench at one corner. `build/venv/bin/python3 layout/comparator.py --blocks build/layout/blocks` also writes each block alone with its port labels, for checking it on its own.
@@ -157,9 +163,11 @@ levcal4_cal (rtl/levcal4_cal.sv) has clk, rst_n, therm[14:0], clkdiv, cal, trim[
 |---|---|
 | circuits/ | one SPICE subcircuit a block; comparator.spice holds the drawn comparator, its core and its input stage (switch and DDA), input_line.spice the input pair's wiring along the comparators, comparator_array.spice the fifteen comparators with the tap and TRIM mapping and the drawn wiring as loads, levcal4.spice the macro top |
 | layout/ | the comparator's klayout.db scripts: device functions, one module a block group, the top that places and wires them, and the picture |
-| benches/ | ngspice decks and the command benches with their post-processing |
+| benches/ | ngspice decks and the command benches with their post-processing, among them the model bench, the whole-macro agreement and sine benches (macro.py writes their decks), and the SystemVerilog testbenches of levcal4_cal |
+| model/ | levcal4_model.py, the converter's model: thresholds, the calibration search, yield and SNDR |
+| flow/ | levcal4_cal's OpenROAD flow configuration and constraints, and the encoder's netlist generator and timing constraints |
 | rtl/ | levcal4_cal |
 | signoff/ | levcal4.toml (benches, cells, project rows), the locked levcal4.limits.toml, comparator.toml (the drawn comparator's DRC, LVS and chain gain), pending |
-| runs/ | configurations for runs outside CI (time-step convergence, corner crossings, the idle calibrate case on the nominal comparator, the converter on the drawn comparator) |
+| runs/ | configurations for runs outside CI (time-step convergence, corner crossings, the idle calibrate case on the nominal comparator, the converter on the drawn comparator, the transistor sine against the model) |
 | tests/ | pytest tests of the measurement code and of the netlists, and the planted faults (tests/faults/) |
-| doc/ | design review, datasheet, time-step convergence records, notes on design failures |
+| doc/ | design review, datasheet and the script of its plots, time-step convergence and crossing records, the transistor sine check, notes on design failures |

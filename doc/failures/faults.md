@@ -1,6 +1,6 @@
 # Planted faults
 
-Two circuit slips are planted by `signoff run` as [[fault]] entries in signoff/levcal4.toml. Each is a patch in tests/faults/ that applies with `patch -p1` to the committed tree, and each was shown to fail its row before the entry was added. We applied the patch to a copy of the tree (`git archive HEAD | tar -x -C /tmp/cx_fault_NAME`, then `patch -p1`) and ran the row's bench there at the row's corners, against the same command on the clean tree.
+Three circuit slips and one logic slip are planted by `signoff run` as [[fault]] entries in signoff/levcal4.toml, and one layout slip by signoff/comparator.toml. Each is a patch in tests/faults/ that applies with `patch -p1` to the committed tree, and each was shown to fail its row before the entry was added. We applied the patch to a copy of the tree (`git archive HEAD | tar -x -C /tmp/cx_fault_NAME`, then `patch -p1`) and ran the row's bench there at the row's corners, against the same command on the clean tree.
 
 | Fault | Slip | Row | Clean | Planted | CPU a run |
 |---|---|---|---|---|---|
@@ -27,9 +27,21 @@ signoff sim -j 3 signoff/levcal4.toml dda_range --corner tt,ss_cold,ff_hot --out
 cd /tmp/cx_fault_dda_short_degeneration && signoff sim -j 3 signoff/levcal4.toml dda_range --corner tt,ss_cold,ff_hot --out build/signoff/cx_fault_dda_range
 ```
 
-In the sign-off run the two faults rerun trim_map once and dda_range three times, about 80 CPU-s together. We did not run `signoff run --only faults`.
+In the sign-off run these two faults rerun trim_map once and dda_range three times, about 80 CPU-s together.
 
 The figures above are from the schematic comparator before it was drawn. Both patches change circuits/ only, and a drawn comparator is simulated from its layout, so both benches now run the schematic comparator with the drawn wiring as loads (comparator_estimated in circuits/comparator_array.spice). Both measure a DC transfer on slow ramps, where the extraction adds only capacitance. The patches were regenerated against the trim DAC's new unit bias and the DDA's finger counts, with unchanged slips.
+
+## Ladder segment drawn narrow
+
+The model takes the ladder's taps from the schematic ladder, while the comparators' offsets come from the drawn comparator, so neither of the two slips above moves a model figure enough to fail a row. With dda_short_degeneration applied, only the model's input-path deck sees the DDA schematic, and at ss_cold the delay spread moved from 19.50 to 20.59 ps and sndr_db from 24.125 to 24.113 dB, with the yield at 100%. trim_dac_upper_bits_swapped changes a subcircuit that no model deck instantiates, so it was not run there.
+
+The third slip draws ladder segment 9 (between taps 8 and 9) 2 µm wide instead of 20 µm, so that segment has several times the resistance of its neighbours and every threshold but comparator 8's moves by tens of millivolts, which calibration cannot see. At ss_cold the model's yield went from 100% to 0% (every instance failed, the largest threshold error 112 mV) and sndr_db from 24.125 to 13.27 dB, so the yield row fails, and the sndr row with it. A first version drew the segment 2.8 µm long instead of 1.8 µm, which only moved the yield to 97.5%, because the segment's contacts carry much of its resistance. The runs were made with the model bench (`signoff sim signoff/levcal4.toml model --corner ss_cold`) on a patched copy of the tree beside the clean one.
+
+## Logic: the pegged-code check reads the trial code
+
+The last step of the search checks whether the decided code is 0 or 31 and raises CAL_ERROR. The planted slip makes that check read the trial code of the step, whose bit 0 is always set, so a search that ends at code 0 never raises CAL_ERROR. The logic bench reads 2 failures on the patched copy (the THERM-stuck-at-0 case and the 45 mV offset case end with CAL_ERROR low) against 0 on the clean tree. The calibrate benches co-simulate the same RTL, but their searches end at codes 13 to 19, where the slip changes nothing.
+
+Two other slips were applied to copies and are not caught by the logic bench: a majority threshold one vote lower (`ones >= VOTES/2`), which moves a decision by about 0.2 sigma of the bench's noise and stays inside its code bound, and a dropped stage of the decision synchronizer, which Icarus cannot show because it does not model metastability. A bench that models a decision near the null with a metastable delay would be needed for the second.
 
 ## Layout: the StrongARM's inputs crossed
 
