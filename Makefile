@@ -16,7 +16,7 @@ VENV_PYTHON := $(VENV)/bin/python3
 PACKAGES := numpy scipy matplotlib pytest klayout==0.30.12
 IN_VENV := env PATH="$(abspath $(VENV))/bin:$$PATH"
 
-.PHONY: setup rtl gds layout picture converter drawn-converter plots sndr-check flow encoder-timing test check pending convergence crossings clean
+.PHONY: setup rtl gds layout picture converter drawn-converter plots sndr-check hop flow encoder-timing test check pending convergence crossings clean
 
 setup: $(VENV)/ready
 
@@ -139,6 +139,10 @@ SNDR_CORNERS ?= tt,ss_cold
 
 sndr-check: setup gds
 	$(CPU_TIME) $(IN_VENV) $(SIGNOFF) sim -j $(JOBS) runs/sndr.toml sine --corner $(SNDR_CORNERS) --out $(BUILD)/signoff/sndr.$(subst $(comma),_,$(SNDR_CORNERS))
+
+# Comparator 15 recovering from the converter's full-scale hop, outside CI.
+hop: setup gds
+	$(IN_VENV) $(SIGNOFF) sim -j 3 runs/hop.toml hop --corner tt,ss_cold,ff_hot --out $(BUILD)/signoff/hop
 
 clean:
 	rm -rf $(BUILD)

@@ -23,8 +23,11 @@ from trim import mismatch_header  # noqa: E402
 from memory_post import decisions, thresholds as memory_thresholds  # noqa: E402
 
 POSITIONS = (1, 8, 15)
-SAMPLE_SEEDS = (101, 102)
-SAMPLES_A_POSITION = 5
+# One mismatch-seeded comparator a position in each deck. A deck of fifteen
+# seeded comparators held 3.3 GB, because every seeded device carries model
+# cards of its own, and parallel runs of it met the memory limit in CI.
+SAMPLE_SEEDS = tuple(range(101, 115))
+SAMPLES_A_POSITION = 1
 LADDER_SEEDS = (201, 202, 203, 204)
 LADDERS_A_DECK = model.INSTANCES // 4
 MODEL_SEED = 1
@@ -44,10 +47,8 @@ CODE_NS = 8
 CAL_SETTLE_NS = 30
 MAX_STEP_NS = 2.0
 LINEAR_SHARE = 0.8
-# KLU took 229 CPU-s against Sparse's 309 for the mismatch decks at ss_cold,
-# and twice Sparse's time for the three nominal comparators, with thresholds
-# equal within 0.1 uV on the nominal deck.
-SAMPLE_SOLVER = {True: ".options klu", False: ""}
+# The sample decks keep ngspice's default solver. On a deck of three
+# comparators KLU took twice its time, with thresholds equal within 0.1 uV.
 
 # memory deck
 MEMORY_COMPARATOR = 12
@@ -209,7 +210,6 @@ def sample_deck(header, netlist, count, vdd, ramp_codes):
 .include {header}
 .include {netlist}
 {REFERENCES}{chr(10).join(parts)}
-{SAMPLE_SOLVER[count > 1]}
 .control
 set num_threads=1
 op

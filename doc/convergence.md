@@ -254,3 +254,9 @@ With the input switch's well ties widened to 20 µm, the 1010 line at the sign-o
 
 The 200 ps figures are those of the CI run of b1428be. Both live-line cases now run at a largest step of 100 ps, which gives the 20 ps codes and residuals within 0.001 mV at every corner for about 10% more CPU; the idle case keeps 200 ps, where its finer runs agree (above). Both live-line rows were met at 200 ps too, but their figures rested on a decision taken inside one step.
 
+
+## Agreement and the model's memory deck
+
+The agreement bench reads every code transition of the whole macro from D, so it rests on fifteen latches deciding near their thresholds. It runs the converter's settings (KLU, trtol=1). `make convergence CONVERGENCE="agreement model" CORNERS=tt` on the netlist of 950363e ran it again at trtol=0.5: every comparator's six codes came out identical, and so did the largest error (2.504 mV), at 886 CPU-s against 649.
+
+The model bench measures the latch memory on its own short staircase at a 10 ps maximum step, and `--finer` halves it. At tt (the same command, with the model bench of 950363e) the thresholds after a run of 0s, a run of 1s and one opposite decision moved by less than 0.1 µV and the spread read 0.099198 mV against 0.099195 mV, with the same yield (100%) and lowest SNDR (24.108 dB). The same deck alone at 5 ps gave the same spreads at ss_cold (0.00081 mV) and ff_hot (0.0992 mV). The sine check (doc/sndr_check.md) runs the agreement's settings and was not repeated finer.
