@@ -22,81 +22,49 @@ levcal4 is a self-calibrating 4-bit, 500 MS/s flash ADC hard macro on SKY130 for
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` on a fresh clone of commit 83c18ce (`signoff run` of signoff/comparator.toml and signoff/levcal4.toml, 2026-12-21), run under `env -i` with only the standard system directories on PATH, an empty HOME and PDK_ROOT, where python3 is Debian's 3.13. signoff/comparator.toml ended SIGNOFF PASS and signoff/levcal4.toml SIGNOFF OPEN, with 87 tests passed. A range is the spread over comparators, samples or ramps at that corner, and the margin is taken at the worst corner. Every bench whose figure rests on a latch decision runs at a time step shown to converge against a finer run on the same netlist (doc/convergence.md, `make convergence`). The benches were also run once at the corner crossings that the ranges allow, outside CI (doc/crossings.md, `make crossings`).
+doc/datasheet.md gives every row of the specification and every project row at every corner, with its limit, its source (model, schematic or extracted) and its margin, and the model's parameters, the calibration sequence, power, area and the plots. The figures come from the CI run of `.ci/run` on a fresh clone of commit 33aa86d (2026-12-21), run under `env -i` with only the standard system directories on PATH, an empty HOME, PDK_ROOT and PYTHON_EXE, where python3 is Debian's 3.13, with a read-only copy of the shared documents beside the clone. 208 tests passed, signoff/comparator.toml ended SIGNOFF PASS and signoff/levcal4.toml SIGNOFF OPEN, and every planted fault was caught.
 
-The comparator is drawn (below). Every bench that instantiates it simulates its extracted netlist (capacitance only): chain_ac, resolve, trim, calibrate, calibrate_1010, calibrate_pam4, memory and cal_settle. The converter, trim_map and dda_range run the schematic comparator with the drawn wiring as loads (comparator_estimated in circuits/comparator_array.spice), because fifteen extracted comparators take 1.7 to 2.1 times the converter's CPU and the sum would leave the 12,600 CPU-second budget, and because the two circuit faults patch the schematic. The other blocks are schematics with junction areas and estimated wire loads. The converter on fifteen drawn comparators was run outside CI (`make drawn-converter`, below).
+| Group | Rows | Worst margin | Datasheet |
+|---|---|---|---|
+| Comparator, extracted | chain gain, bandwidth and peaking, 35 mV decision, trim step and range, calibration (idle, 1010 and PAM4 lines), latch memory, gate settling | resolve_time 0.233 ns at ss_cold, trim_range 1.49 sigma at ff_hot | Results |
+| Whole converter, schematic comparators with the drawn wiring as loads | codes present, monotonic, power (32.8 mW at tt), code hops, TRIM map, DDA range | power 7.2 mW, dda_linear_range 0.015 at ss_cold | Results |
+| Bias, references, clock, input stage, schematic | start-up, stability, saturation, clock skew, hold window, input bandwidth | input_bandwidth 0.91 GHz at ss_cold | Results |
+| Model | yield 100% of 200 instances at ss_cold, SNDR 23.95 to 24.13 dB, agreement 2.50 mV | sndr 0.95 dB at ff_hot | Model |
+| Logic and encoder | logic bench and reset test, routed slack and violations, encoder setup and hold slack | encoder divider 6 ps over its 0.2 ns | Results, Calibration sequence |
+| Open | input_delay_spread 19.5 ps at ss_cold (limit 5 ps), latch_decisions 1 of 744 at ff_hot | | Results, Use |
+| Stretch, missed | resolve_time_800msps 0.667 ns at ss_cold (0.55 ns), sndr_stretch 23.95 dB at ff_hot (24.5 dB) | | Results, Model |
 
-| Row | Limit | tt | ss_cold | ff_hot | Netlist | Worst margin |
-|---|---|---|---|---|---|---|
-| chain_gain (dB) | ≥ 26 | 30.54 | 32.13 | 29.01 | extracted | 3.01 dB at ff_hot |
-| chain_bandwidth (MHz) | ≥ 500 | 1067 | 900 | 1210 | extracted | 400 MHz at ss_cold |
-| chain_peaking (dB) | ≤ 1 | 0.020 | 0.024 | 0 | extracted | 0.98 dB |
-| resolve_time (ns) | ≤ 0.9 (stretch 0.55) | 0.453 | 0.667 | 0.356 | extracted | 0.233 ns at ss_cold (stretch missed by 0.117 ns at ss_cold) |
-| trim_step (mV) | 2 to 3 | 2.54 to 2.58 | 2.57 to 2.61 | 2.61 to 2.64 | extracted | 0.36 mV at ff_hot |
-| trim_range (sigma) | ≥ 4 | 5.73 to 6.34 | 6.25 to 7.18 | 5.49 to 5.91 | extracted | 1.49 sigma at ff_hot |
-| calibration (steps), 3 samples | ≤ 1 | 0.09 to 0.50 | 0.22 to 0.51 | 0.03 to 0.37 | extracted | 0.49 step at ss_cold |
-| bias_startup (ns), 1 µs and 100 µs ramps | ≤ 2000 | 513 | 1073 | 268 | schematic | 927 ns at ss_cold |
-| trim_reference_stability (deg) | ≥ 60 | 82.4 | 81.4 | 83.0 | schematic | 21.4° at ss_cold |
-| converter_codes_tt, converter_codes | ≥ 16 | 16 | 16 | 16 | schematic, drawn wiring | met |
-| converter_monotonic_tt, converter_monotonic | ≤ 0 | 0 | 0 | 0 | schematic, drawn wiring | met |
-| power (mW) | ≤ 40 at tt | 32.8 | | | schematic, drawn wiring | 7.2 mW |
-| yield, sndr, model_agreement | | not built | | | | |
-| logic_bench, logic_reset, flow rows | | not built | | | | |
+Every bench whose figure rests on a latch decision runs at a time step shown to converge against a finer run on the same netlist (doc/convergence.md, `make convergence`). The benches were also run once at the corner crossings that the ranges allow, outside CI (doc/crossings.md, `make crossings`), and the whole nominal macro on a sine near Nyquist against the model (doc/sndr_check.md, `make sndr-check`).
 
-The same chain and resolve benches on the schematic comparator without its wiring (`signoff sim --schematic`) give 30.55, 31.99 and 29.07 dB, 1177, 956 and 1409 MHz, and 0.306, 0.438 and 0.243 ns at tt, ss_cold and ff_hot, so the drawn wiring costs the chain 9 to 14% of its bandwidth and the latch about half again its decision time.
-
-The design review's tests are the project's own rows in signoff/levcal4.toml.
-
-| Project row | Limit | tt | ss_cold | ff_hot | Netlist | Bench |
-|---|---|---|---|---|---|---|
-| converter_hops, codes read wrong | 0 | 0 | 0 | 0 | schematic, drawn wiring | converter |
-| latch_decisions, against the chain output (comparators 1, 8, 12 to 15) | 0 | 0 of 743 | 0 of 744 | **1 of 744** | schematic, drawn wiring | converter, open |
-| latch_memory (mV), comparator 12 after a run of 0s, a run of 1s and one decision of 1 | ≤ 0.625 | 0.199 | 0.001 | 0.199 | extracted | memory |
-| calibration_1010 (steps), nominal comparator, 1010 line during calibration | ≤ 1 | 0.50 | 0.44 | 0.48 | extracted | calibrate_1010 |
-| calibration_pam4 (steps), nominal comparator, PAM4 line during calibration | ≤ 1 | 0.50 | | | extracted | calibrate_pam4 |
-| input_bandwidth (GHz), comparators 1 and 15, INP at 1.05, 1.25, 1.45 V | ≥ 2 | 6.53 to 11.3 | 2.91 to 11.2 | 8.96 to 11.7 | schematic input stage | input_ac |
-| input_delay_spread (ps), mean INP and INN path delay at each comparator's crossing | ≤ 5 | **13.2** | **19.5** | **12.0** | schematic input stage | input_ac, open |
-| dda_linear_range, comparators 1 and 15 | ≥ 0.8 | 0.833 to 0.839 | 0.815 to 0.819 | 0.844 to 0.849 | schematic, drawn wiring | dda_range |
-| bias_startup_current (µA), preamplifier tail copy | ≥ 50 | 109.4 | 70.8 | 169.8 | schematic | startup |
-| reference_startup_current (µA), DDA tail copy | ≥ 40 | 77.7 | 72.3 | 85.9 | schematic | startup |
-| trim_ref_saturation (mV), bias, trim reference and a trim DAC's unit bias | ≥ 50 | 142 | 112 | 87 | schematic | trim_ref_op |
-| trim_map_target (mV) | 30 to 45 | 41.1 | | | schematic, drawn wiring | trim_map |
-| trim_map_others (mV) | ≤ 1.25 | 0.055 | | | schematic, drawn wiring | trim_map |
-| latch_clock_skew (ps) | ≤ 5 | 0.90 | 0.90 | 0.98 | schematic | clock_tree |
-| therm_hold_window (ps) | ≥ 100 | 352 | 551 | 271 | schematic | clock_tree |
-| gate_settle_cal (ns), signal gates on their taps after CAL rises | ≤ 80 | 1.04 | 1.81 | 0.75 | extracted | cal_settle |
-| gate_settle_done (ns), signal gates back on the line after CAL falls | ≤ 80 | 1.30 | 0.88 | 1.40 | extracted | cal_settle |
-
-The calibrate bench calibrates comparator 1 of three mismatch samples a corner through levcal4_cal, with the line idle, and then measures its threshold in normal operation. The trim DAC's centring unit shifts the threshold by half a step while CAL is high, so the residuals fall on both sides of zero. The two live-line benches calibrate the nominal comparator while the line carries a ±400 mV 1010 pattern in step with CLK (logic clocked from CLKDIV) or random PAM4 symbols. The first drawing of the input switch put 16 fF between INP and GATEP, which carried the 1010 line onto the held gate and made that calibration fail at ss_cold; the redrawn switch has 1.8 fF (doc/failures/comparator_layout.md).
-
-Two circuit faults are planted by signoff/levcal4.toml (doc/failures/faults.md): the trim DAC's eight- and sixteen-unit sources with swapped drains, caught by trim_map_target, and a DDA degeneration resistor a tenth of its length, caught by dda_linear_range. signoff/comparator.toml plants the StrongARM's inputs crossed in the layout's wiring table, caught by LVS. All three were caught in the CI run.
-
-The idle calibration ended at codes 14, 13, 19 (tt), 13, 13, 19 (ss_cold) and 14, 13, 19 (ff_hot), with local steps of 2.46 to 2.78 mV around the final codes. The sign-off converter's one decision against the chain at ff_hot (comparator 15) came 1.1 ns after the full-scale hop to +359 mV, when the chain output was still crossing zero at the latch edge. The latch decided 1 and the code was right, but the row counts it, and it stands in the open list.
+The comparator is drawn. Every bench that instantiates it simulates its extracted netlist (capacitance only): chain_ac, resolve, trim, calibrate, calibrate_1010, calibrate_pam4, memory, cal_settle and the model bench. The converter, agreement, trim_map and dda_range run the schematic comparator with the drawn wiring as loads (comparator_estimated in circuits/comparator_array.spice), because fifteen extracted comparators take 1.7 to 2.1 times the converter's CPU and the sum would leave the 12,600 CPU-second budget, and because the circuit faults patch the schematic. The other blocks are schematics with junction areas and estimated wire loads.
 
 ### Run time
 
-The CI run took 30.5 minutes on eight cores and 9,377 CPU-seconds in all (9,230 user and 147 system, of `.ci/run`, measured with `/usr/bin/time`). For its first 20 minutes two other single-threaded simulations shared the machine (the drawn converter at ff_hot and a finer calibrate run), which lengthens the wall times below but not the CPU sum. The table gives each bench's wall time a run from the times of its run folder's files. signoff ran up to eight single-threaded runs at once, and the trim bench runs two ngspice workers of its own, so the wall time of a single-threaded run is an upper bound on its CPU, and trim's CPU can be up to twice its wall time. The calibrate benches print their own CPU.
+The CI run took 21.0 minutes on eight cores and 7,453 CPU-seconds in all (7,308 user and 145 system, of `.ci/run`, measured with `/usr/bin/time`), with nothing else running on the machine. The table gives each bench's time a run from its run folder's files, or the CPU that the bench printed. signoff ran up to eight single-threaded runs at once, so the wall time of a single-threaded run is an upper bound on its CPU. The trim and model benches run two ngspice workers, and the flow runs OpenROAD on two threads, so their CPU can be up to twice their wall time.
 
 | Bench | Netlist | Runs | Time a run (s) | Sum (s) |
 |---|---|---|---|---|
-| converter (ramp, code hops, latch decisions, power) | schematic, drawn wiring | 3 | 1303 to 1364 | 4016 |
-| calibrate (idle line, three samples) | extracted | 9 | 155 to 181 CPU | 1518 CPU |
-| calibrate_1010 | extracted | 3 | 371 to 375 CPU | 1117 CPU |
-| calibrate_pam4 | extracted | 1 | 189 CPU | 189 CPU |
-| trim (40 seeds, two workers) | extracted | 3 | 398 to 462 | 1302 |
-| memory | extracted | 3 | 117 to 155 | 395 |
-| cal_settle | extracted | 3 | 95 to 104 | 301 |
-| clock_tree | schematic | 3 | 37 to 40 | 114 |
-| resolve | extracted | 3 | 17 to 26 | 69 |
-| trim_map | schematic, drawn wiring | 1 | 28 | 28 |
-| input_ac | schematic | 3 | 4 to 10 | 20 |
-| dda_range, startup, trim_ref_ac, chain_ac, trim_ref_op | | 15 | 1 to 12 | 65 |
-| planted circuit faults (trim_map once, dda_range three times) | | 2 | 21 and 4 | 25 wall |
-| signoff/comparator.toml (DRC, LVS, extraction, chain_ac at three corners, layout fault) | extracted | 1 | 11 | 11 wall |
+| converter (ramp, code hops, latch decisions, power) | schematic, drawn wiring | 3 | 878 to 936 | 2724 |
+| calibrate (idle line, three samples) | extracted | 9 | 97 to 102 CPU | 892 CPU |
+| calibrate_1010 | extracted | 3 | 217 to 226 CPU | 665 CPU |
+| calibrate_pam4 | extracted | 1 | 103 CPU | 103 CPU |
+| agreement (whole macro at tt) | schematic, drawn wiring, and extracted for the model | 1 | 647 CPU | 647 CPU |
+| model (two workers) | extracted comparator, block schematics | 3 | 179 to 198 CPU | 575 CPU |
+| trim (40 seeds, two workers) | extracted | 3 | 194 to 203 | 592 |
+| memory | extracted | 3 | 83 to 85 | 252 |
+| cal_settle | extracted | 3 | 66 to 67 | 200 |
+| flow (OpenROAD, two threads) | levcal4_cal | 1 | 149 | 149 |
+| clock_tree | schematic | 3 | 22 to 24 | 69 |
+| resolve | extracted | 3 | 11 to 15 | 37 |
+| trim_map | schematic, drawn wiring | 1 | 15 | 15 |
+| logic | RTL | 1 | 8 CPU | 8 CPU |
+| input_ac, dda_range, startup, trim_ref_ac, chain_ac, trim_ref_op, encoder_timing | | 19 | 0 to 9 | 60 |
+| planted faults (trim_map once, dda_range three times, model at ss_cold, logic bench) | | 4 | | 102 wall |
+| signoff/comparator.toml (DRC, LVS, extraction, chain_ac at three corners, layout fault) | extracted | 1 | | 11 wall |
 
-Against the CI run of e528508 (8,061 CPU-s), the drawn comparator adds about 1,300 CPU-s: the calibrate benches take 1.3 to 1.7 times their CPU on the extracted netlist, the trim bench about 2.5 times its wall time, the gate settling bench about 2.7 times (its step is now 10 ps, because it stopped at 20 ps on the extracted netlist), and the layout's own checks take about 11 s. The converter on fifteen extracted comparators takes 2,338 to 2,794 CPU-s a corner (`make drawn-converter`), 1.7 to 2.1 times the schematic's, which would put the run at about 13,200 s, over the 12,600 s budget, so the converter keeps the schematic comparator with the drawn wiring as loads. The 9,377 s leave 3,223 s for the model (up to 900 s), the agreement run (up to 1,200 s), the logic bench, the flow and their faults.
+The 7,453 CPU-s leave 5,147 s of the 12,600 s budget. The CI run of 83c18ce spent 9,377 CPU-s on fewer benches while two other simulations shared the machine for its first 20 minutes, and its converter runs took 1,303 to 1,364 s a corner against 878 to 936 s here on the same netlist, so the load of other runs on the machine costs CPU-seconds too. The converter on fifteen extracted comparators takes 2,338 to 2,794 CPU-s a corner (`make drawn-converter`, measured beside other runs), which would add about 5,000 s and leave almost no margin, so the converter keeps the schematic comparator with the drawn wiring as loads.
 
-What is not met or not built yet is listed in `signoff/pending`, which CI prints. signoff/levcal4.toml ended SIGNOFF OPEN: every row of the tables above is met except input_delay_spread and latch_decisions (at ff_hot), which stand in the open list with the rows of parts not built yet and the drawn converter's hop codes at ff_hot.
+What is not met is listed in `signoff/pending`, which CI prints: input_delay_spread and latch_decisions, and the drawn converter's hop codes at ff_hot.
 
 ### The drawn comparator
 
@@ -143,19 +111,7 @@ make plots PLOT_LABEL="..."
 
 ## Ports
 
-| Port | Direction | Function |
-|---|---|---|
-| VDD, VSS | supply | 1.62 to 1.98 V |
-| INP, INN | input | ±400 mV differential, common mode 1.25 V from the termination |
-| VRT, VRB | input | reference, 1.45 V and 1.05 V |
-| CLK | input | 500 MS/s sample clock, CMOS, rising edge samples |
-| CAL | input | opens every comparator's input switches and ties its signal gates to its own taps |
-| TRIM[74:0] | input | comparator k (1 to 15) uses TRIM[5k-1:5k-5], offset binary, TRIM[5k-5] is its LSB |
-| THERM[14:0] | output | first-rank decisions, comparator k on THERM[k-1] |
-| CLKDIV | output | CLK/16 |
-| D[3:0] | output | Gray code, three cycles after the sampling edge |
-
-levcal4_cal (rtl/levcal4_cal.sv) has clk, rst_n, therm[14:0], clkdiv, cal, trim[74:0], done and cal_error with the same mapping. The input may carry data while CAL is high.
+doc/datasheet.md lists the macro's ports and those of levcal4_cal, with the TRIM mapping and the operating conditions.
 
 ## Layout of the repository
 

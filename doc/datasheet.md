@@ -2,7 +2,136 @@
 
 levcal4 digitises a ±400 mV differential input at 500 MS/s into a 4-bit Gray code. The input is terminated on the macro by 100 Ω, and its common mode is set to the ladder's mid-point. Fifteen comparators compare it with taps of a resistor ladder, and an encoder removes single bubbles and registers the Gray code three clock cycles after the sampling edge. Every comparator has a 5-bit offset trim, which the calibration logic levcal4_cal sets after each reset.
 
-All figures on this page come from transistor-level simulation in ngspice with the sky130A models. The comparator is drawn, and every bench that instantiates it simulates its extracted netlist (capacitance only), except the converter, the TRIM-mapping bench and the DDA range bench, which run its schematic with the drawn wiring as loads. The other blocks are simulated as schematics with junction areas and estimated wire loads. The corners are tt (1.8 V, 25 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, resistors and capacitors low). The README's results table names the run that made each figure.
+The figures on this page come from transistor-level simulation in ngspice with the sky130A models, from the converter's model fed by those simulations, and from the logic's own benches and flow. The comparator is drawn, and every bench that instantiates it simulates its extracted netlist (capacitance only), except the converter, the agreement bench, the TRIM-mapping bench and the DDA range bench, which run its schematic with the drawn wiring as loads. The other blocks are schematics with junction areas and estimated wire loads. Unless a figure names another run, it comes from the CI run of commit 33aa86d (`.ci/run`, `signoff run signoff/levcal4.toml`, 2026-12-21).
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| INP, INN | input | ±400 mV differential, common mode 1.25 V from the termination |
+| VRT, VRB | input | reference, 1.45 V and 1.05 V |
+| CLK | input | 500 MS/s sample clock, CMOS, rising edge samples |
+| CAL | input | opens every comparator's input switches and ties its signal gates to its own taps |
+| TRIM[74:0] | input | comparator k (1 to 15) uses TRIM[5k-1:5k-5], offset binary, TRIM[5k-5] is its LSB |
+| THERM[14:0] | output | first-rank decisions, comparator k on THERM[k-1] |
+| CLKDIV | output | CLK/16 |
+| D[3:0] | output | Gray code, three cycles after the sampling edge |
+
+levcal4_cal (rtl/levcal4_cal.sv) has clk, rst_n (asynchronous assert), therm[14:0], clkdiv, cal, trim[74:0], done and cal_error with the same mapping.
+
+## Operating conditions
+
+| Parameter | Range |
+|---|---|
+| Supply | 1.62 to 1.98 V |
+| Temperature | -40 to 85 °C |
+| Reference | VRT = 1.45 V, VRB = 1.05 V, low impedance |
+| Input | ±400 mV differential full scale (50 mV LSB) from a 50 Ω source a side |
+| Sample clock | 500 MS/s |
+| Logic clock of levcal4_cal | up to 100 MHz, and CLK/16 or a submultiple of it |
+
+The sign-off corners are tt (1.8 V, 25 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, resistors and capacitors low). The blocks' shortest benches were also run at the crossings of these ranges (doc/crossings.md).
+
+## Results
+
+A range is the spread over comparators, samples or ramps at that corner, and the margin is taken at the worst corner. Rows without a figure at ss_cold and ff_hot are held at tt only, as the specification states them (power, agreement) or because no analog corner bears on them (logic, flow, wiring of the TRIM map). The model takes its parameters from simulations at the same corner (below). The flow and the encoder timing judge the kit's ss_n40C_1v60 and ff_n40C_1v95 Liberty with a 5% derate.
+
+| Row | Limit | tt | ss_cold | ff_hot | Source | Worst margin |
+|---|---|---|---|---|---|---|
+| chain_gain (dB) | ≥ 26 | 30.5 | 32.1 | 29.0 | extracted | 3.01 dB at ff_hot |
+| chain_bandwidth (MHz) | ≥ 500 | 1067 | 900 | 1210 | extracted | 400 MHz at ss_cold |
+| chain_peaking (dB) | ≤ 1 | 0.020 | 0.024 | 0 | extracted | 0.976 dB at ss_cold |
+| resolve_time (ns) | ≤ 0.9 | 0.453 | 0.667 | 0.356 | extracted | 0.233 ns at ss_cold |
+| resolve_time_800msps (ns) | ≤ 0.55 | 0.453 | 0.667 | 0.356 | extracted | missed by 0.117 ns at ss_cold (stretch) |
+| trim_step (mV) | 2 to 3 | 2.54 to 2.58 | 2.57 to 2.61 | 2.61 to 2.64 | extracted | 0.357 mV at ff_hot |
+| trim_range (sigma) | ≥ 4 | 5.73 to 6.34 | 6.25 to 7.18 | 5.49 to 5.91 | extracted | 1.49 sigma at ff_hot |
+| calibration (steps), 3 samples | ≤ 1 | 0.090 to 0.498 | 0.218 to 0.508 | 0.026 to 0.371 | extracted | 0.492 steps at ss_cold |
+| bias_startup (ns), 1 µs and 100 µs ramps | ≤ 2000 | 512, 0 | 1072, 0 | 268, 0 | schematic | 928 ns at ss_cold |
+| trim_reference_stability (deg) | ≥ 60 | 82.4 | 81.4 | 83.0 | schematic | 21.4 deg at ss_cold |
+| converter_codes_tt, converter_codes | ≥ 16 | 16 | 16 | 16 | schematic, drawn wiring | met |
+| converter_monotonic_tt, converter_monotonic | ≤ 0 | 0 | 0 | 0 | schematic, drawn wiring | met |
+| power (mW), termination current excluded | ≤ 40 at tt | 32.8 | 22.0 | 50.3 | schematic, drawn wiring | 7.2 mW at tt |
+| yield (%), 200 instances | ≥ 95 | 100 | 100 | 100 | model | 5% at every corner (row at ss_cold) |
+| sndr (dB), lowest of 200 instances | ≥ 23 | 24.09 | 24.13 | 23.95 | model | 0.95 dB at ff_hot |
+| sndr_stretch (dB) | ≥ 24.5 | 24.09 | 24.13 | 23.95 | model | missed by 0.55 dB at ff_hot (stretch) |
+| model_agreement (mV) | ≤ 5 | 2.50 |  |  | model against schematic | 2.50 mV |
+| logic_bench, failed checks | ≤ 0 | 0 |  |  | RTL, Icarus | met |
+| logic_reset, unknown outputs | ≤ 0 | 0 |  |  | RTL, Icarus | met |
+| flow_setup_slack (ns), both Liberty corners | ≥ 0 | 2.69 |  |  | routed, OpenROAD | 2.69 ns |
+| flow_hold_slack (ns), both Liberty corners | ≥ 0 | 0.123 |  |  | routed, OpenROAD | 0.123 ns |
+| flow_route_violations | ≤ 0 | 0 |  |  | routed, OpenROAD | met |
+| calibration_1010 (steps) | ≤ 1 | 0.499 | 0.438 | 0.485 | extracted | 0.500 steps at tt |
+| calibration_pam4 (steps) | ≤ 1 | 0.499 |  |  | extracted | 0.500 steps |
+| converter_hops, 24 code hops | ≤ 0 | 0 | 0 | 0 | schematic, drawn wiring | met |
+| latch_decisions, comparators 1, 8, 12 to 15 | ≤ 0 | 0 of 743 | 0 of 743 | **1 of 744** | schematic, drawn wiring | **missed by 1 at ff_hot, open** |
+| latch_memory (mV) | ≤ 0.625 | 0.199 | 0.001 | 0.199 | extracted | 0.426 mV at ff_hot |
+| input_bandwidth (GHz) | ≥ 2 | 6.53 to 11.3 | 2.91 to 11.2 | 8.96 to 11.7 | schematic | 0.908 GHz at ss_cold |
+| input_delay_spread (ps) | ≤ 5 | 13.2 | 19.5 | 12.0 | schematic | **missed by 14.5 ps at ss_cold, open** |
+| trim_map_target (mV) | 30 to 45 | 41.1 |  |  | schematic, drawn wiring | 3.92 mV |
+| trim_map_others (mV) | ≤ 1.25 | 0.055 |  |  | schematic, drawn wiring | 1.20 mV |
+| dda_linear_range | ≥ 0.8 | 0.833 to 0.839 | 0.815 to 0.819 | 0.844 to 0.849 | schematic, drawn wiring | 0.015 at ss_cold |
+| bias_startup_current (uA) | ≥ 50 | 109 | 70.8 | 170 | schematic | 20.8 uA at ss_cold |
+| reference_startup_current (uA) | ≥ 40 | 77.7 | 72.3 | 85.9 | schematic | 32.3 uA at ss_cold |
+| trim_ref_saturation (mV) | ≥ 50 | 142 | 112 | 86.6 | schematic | 36.6 mV at ff_hot |
+| latch_clock_skew (ps) | ≤ 5 | 0.898 | 0.899 | 0.976 | schematic | 4.02 ps at ff_hot |
+| therm_hold_window (ps) | ≥ 100 | 352 | 551 | 271 | schematic | 171 ps at ff_hot |
+| gate_settle_cal (ns) | ≤ 80 | 1.04 | 1.81 | 0.752 | extracted | 78.2 ns at ss_cold |
+| gate_settle_done (ns) | ≤ 80 | 1.30 | 0.882 | 1.40 | extracted | 78.6 ns at ff_hot |
+| encoder_setup_slack (ns), each rank and the divider, ss_n40C_1v60 | ≥ 0.2 | 0.206 to 0.487 | | | encoder netlist, OpenSTA | 0.006 ns (divider) |
+| encoder_hold_slack (ns), both Liberty corners | ≥ 0 | 0.228 | | | encoder netlist, OpenSTA | 0.228 ns |
+
+Two rows are open. The mean input-path delay of the comparators at their own crossings spreads by 12 to 19.5 ps against 5 ps (see Use), and at ff_hot one latch decision of 744 came while the chain output was still crossing zero, 1.1 ns after a full-scale hop. That decision and its code were right, but the converter on fifteen drawn comparators outside CI reads 3 of its 24 hop codes one code off at ff_hot, where the low termination resistance puts those hops 8 to 15 mV from a threshold. The chain of the drawn comparator crosses zero 1.12 ns after that hop at ff_hot (`make hop`), about when the latch samples.
+
+The planted faults of the sign-off run were all caught: the trim DAC's upper bits swapped (trim_map_target 62.2 mV), a DDA degeneration resistor a tenth of its length (dda_linear_range 0.014 at ss_cold), a ladder segment drawn a tenth of its width (yield 0% at ss_cold), the search's pegged-code check reading the trial code (2 failed checks in the logic bench), and the StrongARM's inputs crossed in the layout (LVS, in signoff/comparator.toml).
+
+## Offset, trim and power
+
+| Corner | Pre-trim offset sigma, comparators 1, 8, 15 (mV) | Trim step (mV) | Local step around calibrated codes (mV) | Power (mW) |
+|---|---|---|---|---|
+| tt | 6.55, 7.31, 6.76 | 2.54 to 2.58 | 2.47 to 2.70 | 32.8 |
+| ss_cold | 6.29, 7.30, 6.63 | 2.57 to 2.61 | 2.46 to 2.78 | 22.0 |
+| ff_hot | 7.05, 7.64, 7.15 | 2.61 to 2.64 | 2.56 to 2.74 | 50.3 |
+
+The offset sigma and the trim step come from the trim bench (40 mismatch seeds of the drawn comparator at each position). The local step is the change of threshold between the calibrated code and its neighbours for the three calibrate samples, so it shows how even the DAC is where the search ends. Power is the supply's average over the converter's ramp at 500 MS/s, termination current excluded. The specification holds it at tt only. At ff_hot the supply is 1.98 V and the preamplifier tails carry about half as much again as at tt (bias_startup_current), and the macro draws 50.3 mW.
+
+## Calibration sequence
+
+| Phase | Logic cycles | Ends at cycle |
+|---|---|---|
+| reset synchronizer, clock check (CLKDIV must toggle) | 11 | |
+| bias wait | 256 | |
+| CAL rises, taps settle | 8 | 268 (CAL rises) |
+| each comparator: 5 bits of 4 settling cycles, 7 votes and a decision, then the next comparator | 61 | |
+| fifteen comparators | 915 | |
+| CAL falls, line settles, DONE rises | 8 | 1199 (DONE rises) |
+
+The cycle counts are those of the logic bench's good case (CAL rose at cycle 268 and DONE at cycle 1199 after the release of rst_n), 12.0 µs with a 100 MHz logic clock. The logic bench also runs the sequence with logic clocks of 31.25 and 15.625 MHz in step with CLKDIV, with CLKDIV held high and low, with THERM stuck at 0 and at 1, with a 45 mV offset on one comparator and with a reset in the middle of a search. A stopped clock or a search that ends at code 0 or 31 raises CAL_ERROR, and DONE rises in every case.
+
+## Model
+
+The model (model/levcal4_model.py) holds comparator k's threshold as (k-8)·50 mV plus its offset plus (c-15.5) trim steps. It calibrates each instance with levcal4_cal's search, 5 bits from code 16 with 7 votes a bit, where every vote sees the estimated input-referred noise and the DAC's centring unit lowers the threshold by half a step. After the search it adds what calibration cannot see: the ladder's mismatch, the change of offset between calibration and normal operation, and the latch memory. For SNDR it converts a coherent sine of exactly -1 dBFS at the pins (356.5 mV peak, 487 cycles in 1,024 samples, 237.8 MHz) with each comparator's gain at that frequency, its input-path delay as a time shift, and the noise on every conversion.
+
+The model bench simulates everything the model takes at the corner it runs in, on the drawn comparator and the other blocks' schematics, and draws 200 instances from it.
+
+| Parameter | tt | ss_cold | ff_hot | Simulated on |
+|---|---|---|---|---|
+| offset sigma, pooled over 42 samples (mV) | 7.82 | 7.34 | 8.66 | comparators 1, 8, 15, fourteen seeds |
+| trim step (mV) | 2.56 | 2.61 | 2.62 | nominal comparators |
+| input-referred noise, estimate (µV rms) | 1081 | 907 | 1227 | .noise of comparator 8's chain |
+| ladder mismatch sigma (mV) | 0.171 | 0.176 | 0.166 | 200 seeded ladders |
+| calibration-to-normal change, largest mean and pooled sigma (mV) | 0.075, 0.077 | 0.075, 0.146 | 0.060, 0.064 | the offset samples in both modes |
+| latch memory spread (mV) | 0.099 | 0.001 | 0.099 | comparator 12 |
+| input-path delay spread (ps) | 13.2 | 19.5 | 12.1 | the fifteen input stages on the line |
+| gain at 237.8 MHz over DC | 1.001 | 1.002 | 0.993 | comparator 8's chain |
+| largest threshold error after calibration (mV) | 2.59 | 2.41 | 2.80 | of 3,000 comparators |
+| SNDR, nominal instance and median (dB) | 24.14, 24.23 | 24.16, 24.24 | 23.97, 24.02 | |
+
+The noise is an estimate: ngspice's devices make no noise in a transient and it has no periodic noise analysis, so the bench integrates the chain's output noise from .noise from 1 MHz to 20 GHz and divides it by the DC gain. It lies above the plan's 1 mV budget at tt and ff_hot, and both model rows hold with it. The model's pooled offset sigma lies above the trim bench's 40-seed figures by up to about a fifth, within the scatter of 14 samples a position, which errs on the side of a wider spread.
+
+An ideal 4-bit quantizer gives 24.29 dB on the same sine, so the stretch SNDR of 24.5 dB is out of reach of a 4-bit converter at exactly -1 dBFS. The model's nominal instance gives 23.97 to 24.16 dB, 0.1 to 0.3 dB below the ideal quantizer.
+
+The agreement bench checks the model against the whole macro at tt: with trim codes from 8 to 24, the input steps 2.5 mV at a time through six levels around each modelled transition, and the transitions are read from D. The largest error was 2.50 mV against 5 mV, and the finer-step run read the same codes (doc/convergence.md). A transistor sine of the whole nominal macro (outside CI, doc/sndr_check.md) gave 24.69 and 24.75 dB at tt and ss_cold against the model's 24.41 and 24.40 dB on the same sine and pin amplitude. The transistors never read codes 0 and 15 on that sine, which the model does, so the outer comparators' recovery from limiting is a term that the model does not carry.
 
 ## How it works
 
@@ -70,6 +199,16 @@ The comparators do not see the input at the same instant. The mean of a comparat
 
 ## Plots
 
-![Converter transfer on the full-scale ramp](converter_ramp.png)
+The plots are written by `doc/plots.py` (`make plots`) from the run folders of the CI run of commit 33aa86d, and the layout picture from the GDS that `layout/comparator.py` draws.
 
-The plot is written by `doc/plots.py` from the waveforms of the converter bench at tt in the CI run of commit 83c18ce (`signoff run signoff/levcal4.toml`, 2026-12-21, schematic comparators with the drawn wiring as loads, every trim code at 16).
+![Converter transfer on the full-scale ramp at tt, schematic comparators with the drawn wiring as loads, every trim code at 16](converter_ramp.png)
+
+![Chain response of the drawn comparator from its input to the latch input at the three corners](chain_ac.png)
+
+![Comparator 8 resolving ±35 mV alternating each cycle, drawn comparator](resolve.png)
+
+![Threshold of comparator 8 against its trim code for 40 mismatch seeds at tt, drawn comparator](trim_transfer.png)
+
+![Threshold errors after calibration of the model's 200 instances at ss_cold](yield_histogram.png)
+
+![Spectrum of the model's nominal instance and of its lowest-SNDR instance at ss_cold, -1 dBFS at 237.8 MHz](spectrum.png)

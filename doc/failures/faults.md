@@ -7,6 +7,8 @@ Three circuit slips and one logic slip are planted by `signoff run` as [[fault]]
 | trim_dac_upper_bits_swapped | the drains of the eight-unit and sixteen-unit sources are swapped, so bits 3 and 4 steer 16 and 8 units | trim_map_target, 30 to 45 mV at tt | 39.08 mV | 59.30 mV | 44 s clean, 45 s planted |
 | dda_short_degeneration | DDA pair A degeneration resistor drawn l=2.1 instead of l=21 | dda_linear_range, at least 0.8 at every corner | 0.835, 0.820, 0.845 | 0.047, 0.014, 0.105 | 33 s clean, 34 s planted (three corners) |
 
+In the CI run of 33aa86d the sign-off run caught all five: trim_map_target read 62.2 mV, dda_linear_range 0.014 at ss_cold, the model's yield 0% at ss_cold, the logic bench 2 failed checks, and LVS failed on the crossed StrongARM inputs.
+
 ## Trim DAC upper bits swapped
 
 The drains of the two largest unit sources are swapped, so the sixteen-unit source hangs on bit 3's steering pair and the eight-unit source on bit 4's, which is the kind of slip that a copied line invites. Going from code 16 to code 31 switches bits 0 to 3, so the threshold moves by 1+2+4+16 = 23 steps instead of 15. The trim_map bench read 59.30 mV against 39.08 mV on the clean tree, which is 23/15 of it within 1.2%, and the row's 45 mV ceiling fails. The patch was first written as swapped multipliers and then as swapped drains, which is the same netlist, and both read 59.30 mV. The other thresholds moved by 0.0055 mV, as on the clean tree. The code-to-threshold map that the model and the search rely on ((c-15.5) steps) is broken by the slip, so this fault moves a figure that the model takes.
