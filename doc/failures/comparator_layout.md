@@ -32,7 +32,16 @@ The converter keeps the schematic comparator for its CPU, with the drawn wiring 
 
 The converter on fifteen drawn comparators at ff_hot (`make drawn-converter DRAWN_CORNERS=ff_hot`, 2,338 CPU-s) reads no decision against the chain but three hop codes one code off (4, 14 and 1 for 3, 15 and 0). With the resistors low, the termination shrinks the pin swing by about 4%, so those hops land 8 to 15 mV from a threshold, and 1.1 ns after a full-scale hop the drawn chain has not settled that far. Neither this nor the decision above is mended yet. Shorter wiring from the DDA to the first preamplifier (the DDA's outputs sit on its far side, so D1P and D1N cross it) or a faster recovery of the first stages are the next steps. Both stand in the open list.
 
-`make hop` measures that recovery on comparator 15 alone, the schematic with the drawn wiring as loads beside the drawn comparator, for the converter's hop from the centre of code 0 to that of code 15. The pins then sit 26.6, 43.1 and 11.3 mV above threshold 15 at tt, ss_cold and ff_hot, and the chain output crosses zero 1.15, 1.18 and 1.12 ns after the hop on the schematic and 1.01, 1.01 and 1.12 ns on the drawn comparator. The DDA output itself crosses after 0.57 to 0.63 ns on the schematic and 0.26 to 0.31 ns on the drawn comparator, so most of the time goes to the three preamplifiers coming out of limiting. In the converter bench the hop comes 0.9 ns before the CLK edge at the pin, and the latch clock follows that edge by the clock tree's delay, which is shortest at ff_hot, where the overdrive is smallest too. No design change was tried in this stop.
+`make hop` measures that recovery on comparator 15 alone, the schematic with the drawn wiring as loads beside the drawn comparator, for the converter's hop from the centre of code 0 to that of code 15. The pins then sit 26.6, 43.1 and 11.3 mV above threshold 15 at tt, ss_cold and ff_hot, and the chain output crosses zero 1.15, 1.18 and 1.12 ns after the hop on the schematic and 1.01, 1.01 and 1.12 ns on the drawn comparator. The DDA output itself crosses after 0.57 to 0.63 ns on the schematic and 0.26 to 0.31 ns on the drawn comparator, so most of the time goes to the three preamplifiers coming out of limiting. In the converter bench the hop comes 0.9 ns before the CLK edge at the pin, and the latch clock follows that edge by the clock tree's delay, which is shortest at ff_hot, where the overdrive is smallest too. Three single changes were tried on the schematic with wiring loads, each in a copy of the tree at 7ecba33 with `signoff sim -j 2 runs/hop.toml hop --corner tt,ff_hot`. The chain's zero crossing at ff_hot moved as follows.
+
+| Change | DDA output crosses (ns) | Chain output crosses (ns) |
+|---|---|---|
+| none | 0.63 | 1.12 |
+| D1P and D1N wiring loads cut from 15 and 16 fF to 5 fF, for a DDA whose outputs face the first preamplifier | 0.53 | 1.04 |
+| preamplifier tails 30% wider | 0.65 | 1.19 |
+| DDA tails 30% wider | 0.62 | 1.11 |
+
+Wider preamplifier tails make it worse, because they widen the swing that each stage must come back from, and the best single change gains 80 ps. After the DDA crosses, the three preamplifiers take another 0.5 ns to come out of limiting, and the latch samples about 1.1 ns after the hop at ff_hot. A clocked reset of the preamplifier outputs before each sample, or a chain with a smaller limited swing, is the change that the hop case needs. Neither fits the drawn comparator without a new layout, so latch_decisions and the drawn converter's hop codes stay open.
 
 ## Notes from the drawing
 
