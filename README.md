@@ -53,7 +53,7 @@ The CI run took 21.0 minutes on eight cores and 7,453 CPU-seconds in all (7,308 
 | trim (40 seeds, two workers) | extracted | 3 | 194 to 203 | 592 |
 | memory | extracted | 3 | 83 to 85 | 252 |
 | cal_settle | extracted | 3 | 66 to 67 | 200 |
-| flow (OpenROAD, two threads) | levcal4_cal | 1 | 149 | 149 |
+| flow (OpenROAD, two threads) | levcal4_cal | 1 | 157 CPU | 157 CPU |
 | clock_tree | schematic | 3 | 22 to 24 | 69 |
 | resolve | extracted | 3 | 11 to 15 | 37 |
 | trim_map | schematic, drawn wiring | 1 | 15 | 15 |
