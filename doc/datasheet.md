@@ -129,9 +129,9 @@ The model bench simulates everything the model takes at the corner it runs in, o
 
 The noise is an estimate: ngspice's devices make no noise in a transient and it has no periodic noise analysis, so the bench integrates the chain's output noise from .noise from 1 MHz to 20 GHz and divides it by the DC gain. It lies above the plan's 1 mV budget at tt and ff_hot, and both model rows hold with it. The model's pooled offset sigma lies above the trim bench's 40-seed figures by up to about a fifth, within the scatter of 14 samples a position, which errs on the side of a wider spread.
 
-An ideal 4-bit quantizer gives 24.29 dB on the same sine, so the stretch SNDR of 24.5 dB is out of reach of a 4-bit converter at exactly -1 dBFS. The model's nominal instance gives 23.97 to 24.16 dB, 0.1 to 0.3 dB below the ideal quantizer.
+An ideal 4-bit quantizer gives 24.29 dB on the same sine, so the stretch SNDR of 24.5 dB asks more than an ideal quantizer gives at exactly -1 dBFS, and only errors that happen to help can reach it. The model's nominal instance gives 23.97 to 24.16 dB, 0.1 to 0.3 dB below the ideal quantizer.
 
-The agreement bench checks the model against the whole macro at tt: with trim codes from 8 to 24, the input steps 2.5 mV at a time through six levels around each modelled transition, and the transitions are read from D. The largest error was 2.50 mV against 5 mV, and the finer-step run read the same codes (doc/convergence.md). A transistor sine of the whole nominal macro (outside CI, doc/sndr_check.md) gave 24.69 and 24.75 dB at tt and ss_cold against the model's 24.41 and 24.40 dB on the same sine and pin amplitude. The transistors never read codes 0 and 15 on that sine, which the model does, so the outer comparators' recovery from limiting is a term that the model does not carry.
+The agreement bench checks the model against the whole macro at tt: with trim codes from 8 to 24, the input steps 2.5 mV at a time through six levels around each modelled transition, and the transitions are read from D. The largest error was 2.50 mV against 5 mV, and the finer-step run read the same codes (doc/convergence.md). A transistor sine of the whole nominal macro (outside CI, doc/sndr_check.md) gave 24.69, 24.75 and 24.96 dB at tt, ss_cold and ff_hot against the model's 24.41, 24.40 and 24.18 dB on the same sine and pin amplitude, within 0.5 dB at tt and ss_cold, where the check is asked for, and 0.78 dB apart at ff_hot. The transistors never read codes 0 and 15 on that sine, which the model does, so the outer comparators' recovery from limiting is a term that the model does not carry, and the model's SNDR errs low.
 
 ## How it works
 

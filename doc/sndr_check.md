@@ -18,9 +18,10 @@ A first run set the source from the termination's DC divide. The pins then saw 3
 |---|---|---|---|---|---|
 | tt | 356.48 | 24.69 | 24.41 | 0.28 | 1,096 |
 | ss_cold | 356.48 | 24.75 | 24.40 | 0.35 | 1,106 |
+| ff_hot | 356.49 | 24.96 | 24.18 | **0.78** | 1,024 |
 
-The two agree within 0.5 dB at both corners, so the model gains no term from this check.
+The check asks for tt and ss_cold, where the two agree within 0.5 dB. We also ran ff_hot (`make sndr-check SNDR_CORNERS=ff_hot`, same netlist), and there the model lies 0.78 dB below the transistors. That difference stands in signoff/pending (model_sine_ff_hot).
 
-The code histograms differ at the ends. The transistors never read code 0 or 15 on this sine, while the model reads code 0 in 8 (tt) and 9 (ss_cold) samples and code 15 in 7 samples. At -1 dBFS the input exceeds threshold 15 by at most 6.5 mV, and only for about 0.25 ns around each peak. Comparators 1 and 15 spend the rest of the cycle far from their thresholds with their chains driven into limiting, and a chain that comes out of limiting later than its small-signal response predicts does not resolve so short an excursion. The small-signal gains that the model carries are 0.9996 to 1.0001 for every comparator at 238 MHz, so this effect is not in the model. It is the same slow recovery from a full-scale excursion that the converter's code hops show at ff_hot (signoff/pending).
+The code histograms differ at the ends. The transistors never read code 0 or 15 on this sine, while the model reads code 0 in 8, 9 and 6 samples and code 15 in 7, 7 and 4 samples at tt, ss_cold and ff_hot. At -1 dBFS the input exceeds threshold 15 by at most 6.5 mV, and only for about 0.25 ns around each peak. Comparators 1 and 15 spend the rest of the cycle far from their thresholds with their chains driven into limiting, and a chain that comes out of limiting later than its small-signal response predicts does not resolve so short an excursion. The small-signal gains that the model carries are 0.9996 to 1.0001 for every comparator at 238 MHz, so this effect is not in the model. It is the same slow recovery from a full-scale excursion that the converter's code hops show at ff_hot (signoff/pending).
 
-The agreement within 0.5 dB is therefore partly a balance of differences. With the model's codes limited to 1 to 14, its SNDR falls to 24.03 dB at tt and 24.13 dB at ss_cold, 0.66 and 0.62 dB below the transistors, so the transistor record also differs from the model elsewhere on the sine, in the direction of a higher SNDR. We have not found that second difference, and the check was not run at ff_hot. A model term for the chain's recovery at the outer comparators is the next step if a later change moves these figures apart.
+The agreement within 0.5 dB is therefore partly a balance of differences. With the model's codes limited to 1 to 14, its SNDR becomes 24.03 dB at tt and 24.13 dB at ss_cold, 0.66 and 0.62 dB below the transistors, and 24.34 dB at ff_hot, 0.61 dB below. So the transistor record also differs from the model elsewhere on the sine, in the direction of a higher SNDR. We have not found that second difference. A model term for the chain's recovery at the outer comparators is the next step if a later change moves these figures apart.
