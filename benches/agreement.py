@@ -1,6 +1,5 @@
 """Code transitions of the whole macro at 500 MS/s against the model's, at the corner it runs in."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -103,11 +102,7 @@ def main():
     import levcal4_model as model
     import model as model_bench
 
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    options = macro.FINER_OPTIONS if "--finer" in sys.argv[1:] else macro.OPTIONS
+    header, netlist, folder, vdd, options = macro.settings()
 
     measured = model_bench.nominal_parameters(header, netlist, folder / "parameters")
     transitions = [float(t) for t in model.nominal_instance(measured).thresholds(TRIM_CODES)]

@@ -10,7 +10,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-LIBERTY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
+sys.path.insert(0, str(ROOT / "benches"))
+from flow import LIBERTY, ReportError, number  # noqa: E402
+
 CORNERS = {"slow": "sky130_fd_sc_hd__ss_n40C_1v60.lib", "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib"}
 
 # endpoint patterns of each rank and how many endpoints each must have
@@ -21,17 +23,6 @@ RANKS = {
     "divider": (re.compile(r"^Xenc/Xcount\d/D$"), 4),
 }
 ENDPOINT = re.compile(r"^endpoint (\S+) (\S+) (\S+) (\S+)$")
-NUMBER = re.compile(r"^-?\d+(\.\d+)?([eE][-+]?\d+)?$")
-
-
-class ReportError(Exception):
-    pass
-
-
-def number(text, what):
-    if not NUMBER.match(text):
-        raise ReportError(f"{what}: unreadable slack {text!r}")
-    return float(text)
 
 
 def parse_endpoints(text, corner):

@@ -17,7 +17,7 @@ TIMING_SCRIPT = ROOT / "flow" / "flow_timing.tcl"
 LIBERTY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 CORNERS = ("slow", "fast")
 TIMING_LINE = re.compile(r"^timing (\S+) (setup|hold) (\S+)$")
-NUMBER = re.compile(r"^-?\d+(\.\d+)?$")
+NUMBER = re.compile(r"^-?\d+(\.\d+)?([eE][-+]?\d+)?$")
 
 
 class ReportError(Exception):

@@ -24,9 +24,12 @@ Vinn inn_src 0 PWL(0 1.625 10.1n 1.625 10.15n 0.875)
 Rinn inn_src inn 50
 
 * latches held in reset, trim code 16, normal operation
-Vclk clk 0 0
-Vhigh high 0 {vdd}
-Vlow low 0 0
+Vclk clk_src 0 0
+Rclk clk_src clk 25
+Vhigh high_src 0 {vdd}
+Rhigh high_src high 100
+Vlow low_src 0 0
+Rlow low_src low 100
 Xest inp inn t15 t1 low high clk low low low low high nref nbias outest vdd 0 comparator_estimated
 Xdrawn inp inn t15 t1 low high clk low low low low high nref nbias outdrawn vdd 0 comparator
 

@@ -1,5 +1,6 @@
 """Whole-macro transient decks at 500 MS/s for the benches that read D."""
 
+import os
 import re
 import resource
 import subprocess
@@ -200,6 +201,13 @@ def sampling_edges(time, clock, vdd, first_ns, samples):
 
 def pin_differential(time, waves, edges):
     return np.interp(edges, time, waves["inp"] - waves["inn"])
+
+
+def settings():
+    """Header, netlist, run folder and supply that signoff gives the bench, and the solver options."""
+    options = FINER_OPTIONS if "--finer" in sys.argv[1:] else OPTIONS
+    return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"]),
+            float(os.environ["SIGNOFF_VDD"]), options)
 
 
 def children_cpu():

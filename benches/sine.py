@@ -1,7 +1,6 @@
 """SNDR of the whole nominal macro on a coherent near-Nyquist sine, against the model's nominal instance."""
 
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -52,11 +51,7 @@ def main():
     import levcal4_model as model
     import model as model_bench
 
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    options = macro.FINER_OPTIONS if "--finer" in sys.argv[1:] else macro.OPTIONS
+    header, netlist, folder, vdd, options = macro.settings()
 
     sample_rate = 1e9 / macro.PERIOD_NS
     frequency = sample_rate * CYCLES / SAMPLES
