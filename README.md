@@ -22,7 +22,7 @@ levcal4 is a self-calibrating 4-bit, 500 MS/s flash ADC hard macro on SKY130 for
 
 ## Results
 
-doc/datasheet.md gives every row of the specification and every project row at every corner, with its limit, its source (model, schematic or extracted) and its margin, and the model's parameters, the calibration sequence, power, area and the plots. The figures come from the CI run of `.ci/run` on a fresh clone of commit 33aa86d (2026-12-21), run under `env -i` with only the standard system directories on PATH, an empty HOME, PDK_ROOT and PYTHON_EXE, where python3 is Debian's 3.13, with a read-only copy of the shared documents beside the clone. 208 tests passed, signoff/comparator.toml ended SIGNOFF PASS and signoff/levcal4.toml SIGNOFF OPEN, and every planted fault was caught.
+doc/datasheet.md gives every row of the specification and every project row at every corner, with its limit, its source (model, schematic or extracted) and its margin, and the model's parameters, the calibration sequence, power, area and the plots. The figures come from the CI run of `.ci/run` on a fresh clone of commit 33aa86d (2026-12-21), run under `env -i` with only the standard system directories on PATH, an empty HOME, PDK_ROOT and PYTHON_EXE, where python3 is Debian's 3.13, with a read-only copy of the shared documents beside the clone. 208 tests passed, signoff/comparator.toml ended SIGNOFF PASS and signoff/levcal4.toml SIGNOFF OPEN, and every planted fault was caught. The last CI run, of 2602a77, gave the same figures.
 
 | Group | Rows | Worst margin | Datasheet |
 |---|---|---|---|
@@ -40,31 +40,31 @@ The comparator is drawn. Every bench that instantiates it simulates its extracte
 
 ### Run time
 
-The CI run took 21.0 minutes on eight cores and 7,453 CPU-seconds in all (7,308 user and 145 system, of `.ci/run`, measured with `/usr/bin/time`), with nothing else running on the machine. The table gives each bench's time a run from its run folder's files, or the CPU that the bench printed. signoff ran up to eight single-threaded runs at once, so the wall time of a single-threaded run is an upper bound on its CPU. The trim and model benches run two ngspice workers, and the flow runs OpenROAD on two threads, so their CPU can be up to twice their wall time.
+The last CI run, on a fresh clone of 2602a77 under the same `env -i` set-up, took 22.5 minutes on eight cores and 7,917 CPU-seconds in all (7,764 user and 153 system, of `.ci/run`, measured with `/usr/bin/time`), with nothing else running on the machine. It ended as the run of 33aa86d did (208 tests, SIGNOFF PASS and SIGNOFF OPEN, every fault caught), and its values.csv is identical to that run's. The table gives each bench's time a run from its run folder's files, or the CPU that the bench printed. signoff ran up to eight single-threaded runs at once, so the wall time of a single-threaded run is an upper bound on its CPU. The trim and model benches run two ngspice workers, and the flow runs OpenROAD on two threads, so their CPU can be up to twice their wall time.
 
 | Bench | Netlist | Runs | Time a run (s) | Sum (s) |
 |---|---|---|---|---|
-| converter (ramp, code hops, latch decisions, power) | schematic, drawn wiring | 3 | 878 to 936 | 2724 |
-| calibrate (idle line, three samples) | extracted | 9 | 97 to 102 CPU | 892 CPU |
-| calibrate_1010 | extracted | 3 | 217 to 226 CPU | 665 CPU |
-| calibrate_pam4 | extracted | 1 | 103 CPU | 103 CPU |
-| agreement (whole macro at tt) | schematic, drawn wiring, and extracted for the model | 1 | 647 CPU | 647 CPU |
-| model (two workers) | extracted comparator, block schematics | 3 | 179 to 198 CPU | 575 CPU |
-| trim (40 seeds, two workers) | extracted | 3 | 194 to 203 | 592 |
-| memory | extracted | 3 | 83 to 85 | 252 |
-| cal_settle | extracted | 3 | 66 to 67 | 200 |
-| flow (OpenROAD, two threads) | levcal4_cal | 1 | 157 CPU | 157 CPU |
-| clock_tree | schematic | 3 | 22 to 24 | 69 |
-| resolve | extracted | 3 | 11 to 15 | 37 |
-| trim_map | schematic, drawn wiring | 1 | 15 | 15 |
+| converter (ramp, code hops, latch decisions, power) | schematic, drawn wiring | 3 | 940 to 996 | 2901 |
+| calibrate (idle line, three samples) | extracted | 9 | 98 to 111 CPU | 942 CPU |
+| calibrate_1010 | extracted | 3 | 225 to 241 CPU | 700 CPU |
+| calibrate_pam4 | extracted | 1 | 118 CPU | 118 CPU |
+| agreement (whole macro at tt) | schematic, drawn wiring, and extracted for the model | 1 | 687 CPU | 687 CPU |
+| model (two workers) | extracted comparator, block schematics | 3 | 184 to 205 CPU | 592 CPU |
+| trim (40 seeds, two workers) | extracted | 3 | 195 to 221 | 629 |
+| memory | extracted | 3 | 88 to 94 | 271 |
+| cal_settle | extracted | 3 | 70 to 71 | 212 |
+| flow (OpenROAD, two threads) | levcal4_cal | 1 | 159 CPU | 159 CPU |
+| clock_tree | schematic | 3 | 21 to 26 | 70 |
+| resolve | extracted | 3 | 14 to 19 | 52 |
+| trim_map | schematic, drawn wiring | 1 | 17 | 17 |
 | logic | RTL | 1 | 8 CPU | 8 CPU |
-| input_ac, dda_range, startup, trim_ref_ac, chain_ac, trim_ref_op, encoder_timing | | 19 | 0 to 9 | 60 |
-| planted faults (trim_map once, dda_range three times, model at ss_cold, logic bench) | | 4 | | 102 wall |
-| signoff/comparator.toml (DRC, LVS, extraction, chain_ac at three corners, layout fault) | extracted | 1 | | 11 wall |
+| input_ac, dda_range, startup, trim_ref_ac, chain_ac, trim_ref_op, encoder_timing | | 19 | 0 to 7 | 56 |
+| planted faults (trim_map once, dda_range three times, model at ss_cold, logic bench) | | 4 | | 114 wall |
+| signoff/comparator.toml (DRC, LVS, extraction, chain_ac at three corners, layout fault) | extracted | 1 | | about 11 wall |
 
-The 7,453 CPU-s leave 5,147 s of the 12,600 s budget. The CI run of 83c18ce spent 9,377 CPU-s on fewer benches while two other simulations shared the machine for its first 20 minutes, and its converter runs took 1,303 to 1,364 s a corner against 878 to 936 s here on the same netlist, so the load of other runs on the machine costs CPU-seconds too. The converter on fifteen extracted comparators takes 2,338 to 2,794 CPU-s a corner (`make drawn-converter`, measured beside other runs), which would add about 5,000 s and leave almost no margin, so the converter keeps the schematic comparator with the drawn wiring as loads.
+The 7,917 CPU-s leave 4,683 s of the 12,600 s budget. The CI run of 83c18ce spent 9,377 CPU-s on fewer benches while two other simulations shared the machine for its first 20 minutes, and its converter runs took 1,303 to 1,364 s a corner against 940 to 996 s here on the same netlist, so the load of other runs on the machine costs CPU-seconds too. The converter on fifteen extracted comparators takes 2,338 to 2,794 CPU-s a corner (`make drawn-converter`, measured beside other runs), which would add about 5,000 s and leave no margin, so the converter keeps the schematic comparator with the drawn wiring as loads.
 
-What is not met is listed in `signoff/pending`, which CI prints: input_delay_spread and latch_decisions, and the drawn converter's hop codes at ff_hot.
+What is not met is listed in `signoff/pending`, which CI prints: input_delay_spread and latch_decisions, the drawn converter's hop codes at ff_hot, and the model's difference from the transistor sine at ff_hot.
 
 ### The drawn comparator
 
