@@ -264,8 +264,9 @@ model's known answer through an ideal quantizer. A test marked *pending* is list
      - major
      - The units mirror a local diode whose source is lifted by a resistor
        ratio of the supply, so their current rises with the supply about as
-       the gain does and depends less on the resistor corner. The step spans
-       2.38 to 2.69 mV over the sign-off corners and the three crossings.
+       the gain does and depends less on the resistor corner. The mid-scale
+       step spans 2.38 to 2.69 mV over the sign-off corners and the three
+       crossings.
      - Rows ``trim_step`` and ``trim_range`` at every corner, and the trim
        bench at the three crossings and at ss_cold with 1.98 V (the corner
        crossings record).

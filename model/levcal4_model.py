@@ -128,7 +128,7 @@ class Instance:
 
 
 def draw_instances(measured, count, rng):
-    """Instances with offsets, changes, steps and ladders drawn from the measured spread."""
+    """Instances with offsets, changes and ladders drawn from the measured spread, one step for all."""
     mean, sigma = by_position(measured.offset_mean), by_position(measured.offset_sigma)
     change_mean, change_sigma = by_position(measured.change_mean), by_position(measured.change_sigma)
     ladders = np.asarray(measured.ladder, dtype=float)

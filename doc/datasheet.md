@@ -35,7 +35,7 @@ The sign-off corners are tt (1.8 V, 25 °C), ss_cold (ss, 1.62 V, -40 °C, resis
 
 ## Results
 
-A range is the spread over comparators, samples or ramps at that corner, and the margin is taken at the worst corner. Rows without a figure at ss_cold and ff_hot are held at tt only, as the specification states them (power, agreement) or because no analog corner bears on them (logic, flow, wiring of the TRIM map). The model takes its parameters from simulations at the same corner (below). The flow and the encoder timing judge the kit's ss_n40C_1v60 and ff_n40C_1v95 Liberty with a 5% derate.
+A range is the spread over comparators, samples or ramps at that corner (for trim_step, over comparators 1, 8 and 15 of each one's mean over 40 samples), and the margin is taken at the worst corner. Rows without a figure at ss_cold and ff_hot are held at tt only, as the specification states them (power, agreement) or because no analog corner bears on them (logic, flow, wiring of the TRIM map). The model takes its parameters from simulations at the same corner (below). The flow and the encoder timing judge the kit's ss_n40C_1v60 and ff_n40C_1v95 Liberty with a 5% derate.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Worst margin |
 |---|---|---|---|---|---|---|
@@ -44,7 +44,7 @@ A range is the spread over comparators, samples or ramps at that corner, and the
 | chain_peaking (dB) | ≤ 1 | 0.020 | 0.024 | 0 | extracted | 0.976 dB at ss_cold |
 | resolve_time (ns) | ≤ 0.9 | 0.453 | 0.667 | 0.356 | extracted | 0.233 ns at ss_cold |
 | resolve_time_800msps (ns) | ≤ 0.55 | 0.453 | 0.667 | 0.356 | extracted | missed by 0.117 ns at ss_cold (stretch) |
-| trim_step (mV) | 2 to 3 | 2.54 to 2.58 | 2.57 to 2.61 | 2.61 to 2.64 | extracted | 0.357 mV at ff_hot |
+| trim_step (mV), mid-scale step (codes 15 to 17), mean of 40 samples | 2 to 3 | 2.54 to 2.58 | 2.57 to 2.61 | 2.61 to 2.64 | extracted | 0.357 mV at ff_hot, of the mid-scale mean |
 | trim_range (sigma) | ≥ 4 | 5.73 to 6.34 | 6.25 to 7.18 | 5.49 to 5.91 | extracted | 1.49 sigma at ff_hot |
 | calibration (steps), 3 samples | ≤ 1 | 0.090 to 0.498 | 0.218 to 0.508 | 0.026 to 0.371 | extracted | 0.492 steps at ss_cold |
 | bias_startup (ns), 1 µs and 100 µs ramps | ≤ 2000 | 512, 0 | 1072, 0 | 268, 0 | schematic | 928 ns at ss_cold |
@@ -87,13 +87,13 @@ The planted faults of the sign-off run were all caught: the trim DAC's upper bit
 
 ## Offset, trim and power
 
-| Corner | Pre-trim offset sigma, comparators 1, 8, 15 (mV) | Trim step (mV) | Local step around calibrated codes (mV) | Power (mW) |
+| Corner | Pre-trim offset sigma, comparators 1, 8, 15 (mV) | Mid-scale trim step, mean of 40 seeds (mV) | Local step around calibrated codes (mV) | Power (mW) |
 |---|---|---|---|---|
 | tt | 6.55, 7.31, 6.76 | 2.54 to 2.58 | 2.47 to 2.70 | 32.8 |
 | ss_cold | 6.29, 7.30, 6.63 | 2.57 to 2.61 | 2.46 to 2.78 | 22.0 |
 | ff_hot | 7.05, 7.64, 7.15 | 2.61 to 2.64 | 2.56 to 2.74 | 50.3 |
 
-The offset sigma and the trim step come from the trim bench (40 mismatch seeds of the drawn comparator at each position). The local step is the change of threshold between the calibrated code and its neighbours for the three calibrate samples, so it shows how even the DAC is where the search ends. Power is the supply's average over the converter's ramp at 500 MS/s, termination current excluded. The specification holds it at tt only. At ff_hot the supply is 1.98 V and the preamplifier tails carry about half as much again as at tt (bias_startup_current), and the macro draws 50.3 mW.
+The offset sigma and the trim step come from the trim bench (40 mismatch seeds of the drawn comparator at each position). Its step is half the change of threshold from code 15 to code 17, averaged over the 40 seeds. This is the mean step at mid-scale, not the step of every comparator or of every code. The local step is the change of threshold between the calibrated code and its neighbours for the three calibrate samples, so it shows how even the DAC is where the search ends. Power is the supply's average over the converter's ramp at 500 MS/s, termination current excluded. The specification holds it at tt only. At ff_hot the supply is 1.98 V and the preamplifier tails carry about half as much again as at tt (bias_startup_current), and the macro draws 50.3 mW.
 
 ## Calibration sequence
 
@@ -117,7 +117,7 @@ The model bench simulates everything the model takes at the corner it runs in, o
 | Parameter | tt | ss_cold | ff_hot | Simulated on |
 |---|---|---|---|---|
 | offset sigma, pooled over 42 samples (mV) | 7.82 | 7.34 | 8.66 | comparators 1, 8, 15, fourteen seeds |
-| trim step (mV) | 2.56 | 2.61 | 2.62 | nominal comparators |
+| mid-scale trim step, codes 15 to 17 (mV) | 2.56 | 2.61 | 2.62 | comparators 1, 8, 15 without mismatch, mean of the three |
 | input-referred noise, estimate (µV rms) | 1081 | 907 | 1227 | .noise of comparator 8's chain |
 | ladder mismatch sigma (mV) | 0.171 | 0.176 | 0.166 | 200 seeded ladders |
 | calibration-to-normal change, largest mean and pooled sigma (mV) | 0.075, 0.077 | 0.075, 0.146 | 0.060, 0.064 | the offset samples in both modes |
@@ -126,6 +126,8 @@ The model bench simulates everything the model takes at the corner it runs in, o
 | gain at 237.8 MHz over DC | 1.001 | 1.002 | 0.993 | comparator 8's chain |
 | largest threshold error after calibration (mV) | 2.59 | 2.41 | 2.80 | of 3,000 comparators |
 | SNDR, nominal instance and median (dB) | 24.14, 24.23 | 24.16, 24.24 | 23.97, 24.02 | |
+
+The model gives every comparator of every instance that one mid-scale step at every code, so its largest threshold error after calibration leaves out the spread of the step over codes and over mismatch.
 
 The noise is an estimate: ngspice's devices make no noise in a transient and it has no periodic noise analysis, so the bench integrates the chain's output noise from .noise from 1 MHz to 20 GHz and divides it by the DC gain. It lies above the plan's 1 mV budget at tt and ff_hot, and both model rows hold with it. The model's pooled offset sigma lies above the trim bench's 40-seed figures by up to about a fifth, within the scatter of 14 samples a position, which errs on the side of a wider spread.
 
@@ -151,7 +153,7 @@ Each preamplifier is a two-stage differential amplifier with a feedback pair fro
 
 The StrongARM latch samples the third preamplifier on the rising edge of CLK. Its two regenerative nodes drive equal inverters, and those drive a NOR SR latch that holds the decision while CLK is low. The inverters keep the load on the two nodes equal whatever the latch holds. Each regenerative node carries about 8 fF of drawn wiring, so the latch's devices are twice the size of the first design, which keeps a decision 0.05 mV from the threshold resolved within the cycle at ss_cold.
 
-The trim DAC steers five binary-weighted NMOS currents (1 to 16 units of about 1.5 µA) between the first preamplifier's two output nodes. Code c gives (2c-31) units, so a higher code raises the threshold, and code 16 sits half a step above zero. The units mirror a local diode of six units whose source is lifted about 60 mV by a resistor ratio of the supply. The gain in front of the DAC rises by about a fifth from 1.62 to 1.98 V, and the lift makes the unit current rise with it, which holds the step between 2.38 and 2.70 mV over the corners and the crossings of supply, temperature and passives.
+The trim DAC steers five binary-weighted NMOS currents (1 to 16 units of about 1.5 µA) between the first preamplifier's two output nodes. Code c gives (2c-31) units, so a higher code raises the threshold, and code 16 sits half a step above zero. The units mirror a local diode of six units whose source is lifted about 60 mV by a resistor ratio of the supply. The gain in front of the DAC rises by about a fifth from 1.62 to 1.98 V, and the lift makes the unit current rise with it, which holds the mid-scale step between 2.38 and 2.71 mV over the corners and the crossings of supply, temperature and passives (trim bench on the drawn comparator, doc/crossings.md). The step grows towards codes 0 and 31, where the stages in front of the DAC work off balance, and it varies from sample to sample with mismatch (the threshold against trim code for 40 seeds, under Plots).
 
 Each DAC also has a centring unit, one more unit source of the LSB size and so worth half a step. While CAL is high it draws its current from the first preamplifier's negative output, which lowers the threshold by half a step, and while CAL is low it runs into VDD and has no differential effect. The search keeps the largest code whose threshold in CAL mode lies below zero, so after CAL falls the threshold lies within half a step of zero on either side. For example, a comparator whose CAL-mode threshold at code 13 is -1.2 mV ends at code 13 and sits at +0.05 mV in normal operation with a 2.5 mV step.
 
