@@ -35,7 +35,7 @@ The sign-off corners are tt (1.8 V, 25 °C), ss_cold (ss, 1.62 V, -40 °C, resis
 
 ## Results
 
-A range is the spread over comparators, samples or ramps at that corner (for trim_step, over comparators 1, 8 and 15 of each one's mean over 40 samples), and the margin is taken at the worst corner. Rows without a figure at ss_cold and ff_hot are held at tt only, as the specification states them (power, agreement) or because no analog corner bears on them (logic, flow, wiring of the TRIM map). The model takes its parameters from simulations at the same corner (below). The flow and the encoder timing judge the kit's ss_n40C_1v60 and ff_n40C_1v95 Liberty with a 5% derate.
+A range is the spread over comparators, samples or ramps at that corner, and the margin is taken at the worst corner. Rows without a figure at ss_cold and ff_hot are held at tt only, as the specification states them (power, agreement) or because no analog corner bears on them (logic, flow, wiring of the TRIM map). The model takes its parameters from simulations at the same corner (below). The flow and the encoder timing judge the kit's ss_n40C_1v60 and ff_n40C_1v95 Liberty with a 5% derate.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Worst margin |
 |---|---|---|---|---|---|---|
@@ -153,7 +153,7 @@ Each preamplifier is a two-stage differential amplifier with a feedback pair fro
 
 The StrongARM latch samples the third preamplifier on the rising edge of CLK. Its two regenerative nodes drive equal inverters, and those drive a NOR SR latch that holds the decision while CLK is low. The inverters keep the load on the two nodes equal whatever the latch holds. Each regenerative node carries about 8 fF of drawn wiring, so the latch's devices are twice the size of the first design, which keeps a decision 0.05 mV from the threshold resolved within the cycle at ss_cold.
 
-The trim DAC steers five binary-weighted NMOS currents (1 to 16 units of about 1.5 µA) between the first preamplifier's two output nodes. Code c gives (2c-31) units, so a higher code raises the threshold, and code 16 sits half a step above zero. The units mirror a local diode of six units whose source is lifted about 60 mV by a resistor ratio of the supply. The gain in front of the DAC rises by about a fifth from 1.62 to 1.98 V, and the lift makes the unit current rise with it, which holds the mid-scale step between 2.38 and 2.71 mV over the corners and the crossings of supply, temperature and passives (trim bench on the drawn comparator, doc/crossings.md). The step grows towards codes 0 and 31, where the stages in front of the DAC work off balance, and it varies from sample to sample with mismatch (the threshold against trim code for 40 seeds, under Plots).
+The trim DAC steers five binary-weighted NMOS currents (1 to 16 units of about 1.5 µA) between the first preamplifier's two output nodes. Code c gives (2c-31) units, so a higher code raises the threshold, and code 16 sits half a step above zero. The units mirror a local diode of six units whose source is lifted about 60 mV by a resistor ratio of the supply. The gain in front of the DAC rises by about a fifth from 1.62 to 1.98 V, and the lift makes the unit current rise with it, which holds the mid-scale step between 2.38 and 2.71 mV over the corners and the crossings of supply, temperature and passives (trim bench on the drawn comparator in the CI run and in `make crossings CROSSINGS=trim CROSSING_CORNERS=ff_hot_1v62,ss_cold_rc_low,ff_hot_rc_high`). The step grows towards codes 0 and 31, where the stages in front of the DAC work off balance, and it varies from sample to sample with mismatch (the threshold against trim code for 40 seeds, under Plots).
 
 Each DAC also has a centring unit, one more unit source of the LSB size and so worth half a step. While CAL is high it draws its current from the first preamplifier's negative output, which lowers the threshold by half a step, and while CAL is low it runs into VDD and has no differential effect. The search keeps the largest code whose threshold in CAL mode lies below zero, so after CAL falls the threshold lies within half a step of zero on either side. For example, a comparator whose CAL-mode threshold at code 13 is -1.2 mV ends at code 13 and sits at +0.05 mV in normal operation with a 2.5 mV step.
 
